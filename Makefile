@@ -1,0 +1,24 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/semper_drive.toml
+CORNER ?= tt
+
+.PHONY: test unit signoff ac bench
+
+# Unit tests of the measurement scripts, then every check of the sign-off configuration.
+test: unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# The main bench at one corner, then its gain against V_CTRL.
+ac:
+	$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER)
+	@echo "V_CTRL (V)  S21 (dB)"
+	@cat build/signoff/semper_drive.sim.ac/spec/ac/$(CORNER)/ac_sweep.txt | tail -n +2
+
+# Any other bench while designing: make bench BENCH=wake CORNER=slow
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,0 +1,34 @@
+SEMPER-DRIVE small-signal gain against V_CTRL at 5.2 GHz
+.include harness.inc
+
+vs src 0 dc 0 ac 1
+ven en_src 0 dc {vlogic}
+ren en_src en 1k
+
+.control
+set num_threads=1
+
+* RETURN LOSS AND MAXIMUM GAIN
+alter vctrl dc = 2.1
+ac lin 1 5.2e9 5.2e9
+let s21_max_db = db(sqrt(2)*(v(out_p)-v(out_n)))
+let s11_db = db(2*v(rf_in)-1)
+print s21_max_db s11_db
+
+* CONTROL SWEEP, 73 POINTS
+* Counters live in the const plot, because every analysis opens a plot of its own.
+echo vctrl s21 > ac_sweep.txt
+setplot const
+let point = 0
+while point < 73
+  let vc = 0.3 + point*0.025
+  set control = "$&vc"
+  alter vctrl dc = $control
+  ac lin 1 5.2e9 5.2e9
+  let gain = db(sqrt(2)*(v(out_p)-v(out_n)))
+  echo $control $&gain >> ac_sweep.txt
+  setplot const
+  let point = point + 1
+end
+.endc
+.end

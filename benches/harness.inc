@@ -1,0 +1,29 @@
+* DRIVER, SUPPLIES AND LOAD
+* Every bench feeds the macro from a 50 ohm source into a 100 ohm load with 0.2 pF a side,
+* and the logic inputs through 1 kohm from the logic rail.
+.param vctrl=2.1 prf_dbm=-100 frf=5.2e9
+.param vsrc='sqrt(8*50*1e-3*pwr(10, prf_dbm/10))'
+
+.include ../cells/semper_drive.sp
+
+xdut rf_in out_p out_n v_ctrl en cal trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out vcc vlogic 0 semper_drive
+
+vvcc vcc 0 dc {vdd}
+vvlogic vlogic 0 dc {vlogic}
+vctrl ctrl_src 0 dc {vctrl}
+rctrl ctrl_src v_ctrl 100
+
+rs src rf_in 50 noisy=0
+rload out_p out_n 100 noisy=0
+cload_p out_p 0 0.2p
+cload_n out_n 0 0.2p
+ccmp cmp_out 0 20f
+
+* TRIM CODE 16, CAL LOW, STROBE IDLE
+rtrim4 vlogic trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rcal cal 0 1k
+rclk cmp_clk 0 1k

@@ -1,0 +1,20 @@
+SEMPER-DRIVE bias start-up after a supply ramp
+.include harness.inc
+
+* vcc ramps from 0 in 1 us with en already high on the logic rail. The PTAT current is read
+* as the drop across the core resistor.
+vs src 0 dc 0
+ven en_src 0 dc {vlogic}
+ren en_src en 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let supply = @vvcc[dc]
+alter @vvcc[pwl] = [ 0 0 1u $&supply ]
+tran 1n 3u
+let probe = v(xdut.xbias.core_emitter)
+wrdata startup.txt probe
+.endc
+.end

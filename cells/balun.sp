@@ -1,0 +1,32 @@
+.subckt balun rf_in outp outn v_bal vb_tail vcc gnd
+
+* INPUT TERMINATION AND COUPLING
+xrterm rf_in gnd gnd rppd w=10u l=1.85u b=0           ; 50 ohm to gnd, 10 um wide for ESD-free current density
+xcin rf_in bin cap_cmim w=58u l=58u                     ; 5 pF, 6 ohm at 5.2 GHz against the 50 ohm port
+xrb1 v_bal bin gnd rppd w=1u l=7.4u b=0                 ; 2 kohm bias feed, 40 times the port impedance
+xrb2 v_bal bref gnd rppd w=1u l=7.4u b=0
+xcref bref gnd cap_cmim w=58u l=58u                     ; AC ground for the reference base
+
+* EMITTER-COUPLED PAIR
+* Nx=4 at 0.5 mA an emitter keeps fT near its peak, and re of 7 ohm adds to the degeneration.
+xq1 outp bin e1 gnd npn13G2 Nx=4
+xq2 outn bref e2 gnd npn13G2 Nx=4
+xre1 e1 tail gnd rppd w=10u l=0.8u b=0                  ; degeneration, sets vd/vin near 0 dB into the 40 ohm loads
+xre2 e2 tail gnd rppd w=10u l=0.8u b=0
+
+* TAIL, 16:1 FROM THE BIAS REFERENCE
+xqt1 tail vb_tail gnd gnd npn13G2 Nx=8
+xqt2 tail vb_tail gnd gnd npn13G2 Nx=8
+
+* LOADS UNDER ONE V_BE
+* A diode carries the common-mode drop so that it holds at the microamp currents of an enable edge.
+xqd vcc vcc cm gnd npn13G2 Nx=8                         ; 0.5 mA an emitter at 4 mA
+xrl1 cm outp gnd rppd w=6u l=0.9u b=0                     ; 40 ohm load
+xrl2 cm outn gnd rppd w=6u l=0.9u b=0
+xcm cm gnd cap_cmim w=20u l=20u                         ; 0.6 pF, holds cm for common-mode residue
+
+cw_in bin gnd 10f                                       ; estimated wire load
+cw_outp outp gnd 15f                                        ; estimated wire load
+cw_outn outn gnd 15f                                        ; estimated wire load
+cw_tail tail gnd 10f                                    ; estimated wire load
+.ends balun

@@ -1,0 +1,49 @@
+.subckt main_amp inp inn outp outn xp xn v_ce v_cas vb_tail vcc gnd
+
+* INPUT COUPLING
+xcp inp bp cap_cmim w=58u l=58u                         ; 5 pF against the 2 kohm feed, corner near 16 MHz
+xcn inn bn cap_cmim w=58u l=58u
+xrbp v_ce bp gnd rppd w=1u l=7.4u b=0                   ; 2 kohm base feed
+xrbn v_ce bn gnd rppd w=1u l=7.4u b=0
+
+* CE PAIR
+* 32 emitters a side keep 0.3 mA an emitter at the full 10 mA, well clear of high injection.
+xq1a xp bp em gnd npn13G2 Nx=8
+xq1b xp bp em gnd npn13G2 Nx=8
+xq1c xp bp em gnd npn13G2 Nx=8
+xq1d xp bp em gnd npn13G2 Nx=8
+xq2a xn bn em gnd npn13G2 Nx=8
+xq2b xn bn em gnd npn13G2 Nx=8
+xq2c xn bn em gnd npn13G2 Nx=8
+xq2d xn bn em gnd npn13G2 Nx=8
+
+* CB CASCODE
+* The canceller's collectors land on xp and xn too, so both currents share this pair and its delay.
+xq3a outn v_cas xp gnd npn13G2 Nx=8
+xq3b outn v_cas xp gnd npn13G2 Nx=8
+xq3c outn v_cas xp gnd npn13G2 Nx=8
+xq3d outn v_cas xp gnd npn13G2 Nx=8
+xq4a outp v_cas xn gnd npn13G2 Nx=8
+xq4b outp v_cas xn gnd npn13G2 Nx=8
+xq4c outp v_cas xn gnd npn13G2 Nx=8
+xq4d outp v_cas xn gnd npn13G2 Nx=8
+xccas v_cas gnd cap_cmim w=80u l=80u                    ; 9.6 pF, 3 ohm at 5.2 GHz under the cascode bases
+
+* LOADS
+xrlp vcc outp gnd rppd w=20u l=4.6u b=0                 ; 60 ohm, 20 um wide for 10 mA
+xrln vcc outn gnd rppd w=20u l=4.6u b=0
+
+* TAIL, 20 TIMES THE MAIN REFERENCE
+xqt1 em vb_tail gnd gnd npn13G2 Nx=10
+xqt2 em vb_tail gnd gnd npn13G2 Nx=10
+xqt3 em vb_tail gnd gnd npn13G2 Nx=10
+xqt4 em vb_tail gnd gnd npn13G2 Nx=10
+
+cw_bp bp gnd 15f                                        ; estimated wire load
+cw_bn bn gnd 15f                                        ; estimated wire load
+cw_xp xp gnd 20f                                        ; estimated wire load
+cw_xn xn gnd 20f                                        ; estimated wire load
+cw_outp outp gnd 25f                                    ; estimated wire load
+cw_outn outn gnd 25f                                    ; estimated wire load
+cw_em em gnd 15f                                        ; estimated wire load
+.ends main_amp

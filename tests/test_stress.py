@@ -1,0 +1,54 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import hbt_stress  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def netlist():
+    with open(os.path.join(CASES, "stress_netlist.sp")) as handle:
+        return hbt_stress.parse_subcircuits(handle.read())
+
+
+def test_every_hbt_found_with_global_nodes():
+    devices = hbt_stress.hbt_pins(netlist(), "top", "xdut", ["rf", "out", "vcc", "0"])
+    assert devices == [
+        ("xdut.xa.xq1", "vcc", "rf", "xdut.xa.tail"),
+        ("xdut.xa.xq2", "xdut.mid", "xdut.xa.bias", "xdut.xa.tail"),
+        ("xdut.xb.xq1", "vcc", "xdut.mid", "xdut.xb.tail"),
+        ("xdut.xb.xq2", "out", "xdut.xb.bias", "xdut.xb.tail"),
+        ("xdut.xq9", "vcc", "vcc", "out"),
+    ]
+
+
+def test_probe_lines_use_collector_minus_emitter():
+    lines = hbt_stress.probe_lines([("x.q", "c", "b", "0")])
+    assert lines[0] == "let probe = vecmax(v(c) - 0)"
+    assert lines[2] == "let probe = vecmax(0 - v(b))"
+
+
+def test_worst_in_both_orders():
+    first = "vce x.q1 1.2\nvce x.q2 1.4\nvbe_reverse x.q1 -0.3\nvbe_reverse x.q2 -0.5\n"
+    second = "vce x.q2 1.4\nvce x.q1 1.2\nvbe_reverse x.q2 -0.5\nvbe_reverse x.q1 -0.3\n"
+    for text in (first, second):
+        found = hbt_stress.worst(text, 2)
+        assert found["vce"] == ("x.q2", 1.4)
+        assert found["vbe_reverse"] == ("x.q1", -0.3)
+
+
+def test_missing_or_garbled_probes_fail():
+    with pytest.raises(hbt_stress.NetlistError):
+        hbt_stress.worst("vce x.q1 1.2\nvbe_reverse x.q1 0.1\n", 2)
+    with pytest.raises(hbt_stress.NetlistError):
+        hbt_stress.worst("vce x.q1 nan-ish\nvbe_reverse x.q1 0.1\n", 1)
+
+
+def test_unclosed_or_mismatched_netlist_fails():
+    with pytest.raises(hbt_stress.NetlistError):
+        hbt_stress.parse_subcircuits(".subckt a x y\nxq1 x y 0 0 npn13G2\n")
+    with pytest.raises(hbt_stress.NetlistError):
+        hbt_stress.hbt_pins(netlist(), "top", "xdut", ["rf", "out"])
