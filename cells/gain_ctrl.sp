@@ -1,87 +1,91 @@
 .subckt gain_ctrl v_ctrl it20 ir_a ir_b vb_m vb_c en_h en_hb vcc gnd
 
 * CONTROL INPUT SWITCH
-xtgn ctrl_in en_h v_ctrl gnd sg13_hv_nmos w=10u l=0.5u
-xtgp ctrl_in en_hb v_ctrl vcc sg13_hv_pmos w=10u l=0.5u
+xtgn ctrl_in en_h v_ctrl gnd sg13_hv_nmos w=20u l=0.5u ng=2
+xtgp ctrl_in en_hb v_ctrl vcc sg13_hv_pmos w=40u l=0.5u ng=4
 
 * CONTROL SCALER
-* The tap sits at 0.556*vcc when v_ctrl is at the knee, so the pair has room for
-* its tail. The knee is set by ra:rb = 2:5 and the divider below at 4:5.
-xra1 ctrl_in ra_mid gnd rppd w=0.5u l=46u b=0                 ; unit 24 kohm
-xra2 ra_mid base_b gnd rppd w=0.5u l=46u b=0
-xrb1 base_b rb_1 gnd rppd w=0.5u l=46u b=0
-xrb2 rb_1 rb_2 gnd rppd w=0.5u l=46u b=0
-xrb3 rb_2 rb_3 gnd rppd w=0.5u l=46u b=0
-xrb4 rb_3 rb_4 gnd rppd w=0.5u l=46u b=0
-xrb5 rb_4 gnd gnd rppd w=0.5u l=46u b=0
-xrs1 base_b rs_1 gnd rsil w=0.5u l=78u b=0                     ; rsil tracks kT/q against rppd
-xrs2 rs_1 rs_2 gnd rsil w=0.5u l=78u b=0
-xrs3 rs_2 rs_3 gnd rsil w=0.5u l=78u b=0
-xrs4 rs_3 base_a gnd rsil w=0.5u l=78u b=0
+* Both pair bases sit at 0.6*vcc when v_ctrl is at the knee, which leaves room for the
+* pair tail. The knee is set by the ratios alone (ra:rb = 3:10, divider 2:3).
+xra1 ctrl_in ra_1 gnd rppd w=0.5u l=65u b=0                   ; unit 34 kohm
+xra2 ra_1 ra_2 gnd rppd w=0.5u l=65u b=0
+xra3 ra_2 base_b gnd rppd w=0.5u l=65u b=0
+xrb01 base_b rb_1 gnd rppd w=0.5u l=65u b=0
+xrb02 rb_1 rb_2 gnd rppd w=0.5u l=65u b=0
+xrb03 rb_2 rb_3 gnd rppd w=0.5u l=65u b=0
+xrb04 rb_3 rb_4 gnd rppd w=0.5u l=65u b=0
+xrb05 rb_4 rb_5 gnd rppd w=0.5u l=65u b=0
+xrb06 rb_5 rb_6 gnd rppd w=0.5u l=65u b=0
+xrb07 rb_6 rb_7 gnd rppd w=0.5u l=65u b=0
+xrb08 rb_7 rb_8 gnd rppd w=0.5u l=65u b=0
+xrb09 rb_8 rb_9 gnd rppd w=0.5u l=65u b=0
+xrb10 rb_9 gnd gnd rppd w=0.5u l=65u b=0
+* rs must stay above about 0.4 times the divider source resistance. A smaller rs lets
+* the scaler current pull the pair common mode below the tail headroom at v_ctrl = 0.3 V.
+xrs1 base_b rs_1 gnd rsil w=0.5u l=126u b=0                    ; about 7 kohm total, rsil TC makes k follow kT/q
+xrs2 rs_1 rs_2 gnd rsil w=0.5u l=126u b=0
+xrs3 rs_2 rs_3 gnd rsil w=0.5u l=126u b=0
+xrs4 rs_3 base_a gnd rsil w=0.5u l=126u b=0
 
 * KNEE DIVIDER
-xpkn div_top en_hb vcc vcc sg13_hv_pmos w=4u l=0.5u
-xrk1 div_top rk_1 gnd rppd w=0.5u l=21u b=0                    ; unit 11 kohm
-xrk2 rk_1 rk_2 gnd rppd w=0.5u l=21u b=0
-xrk3 rk_2 rk_3 gnd rppd w=0.5u l=21u b=0
-xrk4 rk_3 base_a gnd rppd w=0.5u l=21u b=0
-xrk5 base_a rk_5 gnd rppd w=0.5u l=21u b=0
-xrk6 rk_5 rk_6 gnd rppd w=0.5u l=21u b=0
-xrk7 rk_6 rk_7 gnd rppd w=0.5u l=21u b=0
-xrk8 rk_7 rk_8 gnd rppd w=0.5u l=21u b=0
-xrk9 rk_8 gnd gnd rppd w=0.5u l=21u b=0
+xpkn div_top en_hb vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4         ; wide, so its on-resistance does not move the knee
+xrk1 div_top rk_1 gnd rppd w=0.5u l=26u b=0                    ; unit 13.3 kohm
+xrk2 rk_1 base_a gnd rppd w=0.5u l=26u b=0
+xrk3 base_a rk_3 gnd rppd w=0.5u l=26u b=0
+xrk4 rk_3 rk_4 gnd rppd w=0.5u l=26u b=0
+xrk5 rk_4 gnd gnd rppd w=0.5u l=26u b=0
 
 * EXPONENTIAL PAIR
-xqa loop_a base_a pair_e gnd npn13G2 Nx=1
-xqb ir_b base_b pair_e gnd npn13G2 Nx=1
-xpina loop_a en_hb ir_a vcc sg13_hv_pmos w=10u l=0.5u
+* Above the knee xqb saturates, because ir_b cannot feed I_E. With the self-heating
+* node on, that state does not converge, so it is turned off in both devices (each
+* dissipates under 70 uW) to keep the pair matched.
+xqa loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0              ; 50 uA, same density as xqb at the knee
+xqb ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
+xpina loop_a en_hb ir_a vcc sg13_hv_pmos w=10u l=0.5u          ; opens ir_a in power-down
 
 * REFERENCE LOOP
-xrloop loop_a loop_b gnd rppd w=1u l=4u b=0
-xccomp loop_a gnd cap_cmim w=18u l=18u
-xql vhold loop_b tail_g gnd npn13G2 Nx=1
-xrl tail_g gnd gnd rppd w=0.5u l=96u b=0                       ; 15 uA follower bias
-xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=1u ng=4
-
-* FOLLOWER COLLECTOR
-* The follower collector hangs one PMOS diode below vcc to keep its VCE under 1.4 V
-* at the fast corner.
-xpvs vh_top en_hb vcc vcc sg13_hv_pmos w=2u l=0.5u
-xpvd vhold vhold vh_top vcc sg13_hv_pmos w=2u l=1u
+xrloop loop_a loop_b gnd rppd w=1u l=4u b=0                    ; only path from loop_a to the follower
+xccomp comp_z gnd cap_cmim w=13u l=13u                         ; dominant pole on loop_a
+xrcomp loop_a comp_z gnd rppd w=1u l=8u b=0                    ; zero near 300 MHz
+xmf vcc loop_b tail_g gnd sg13_hv_nmos w=100u l=0.5u ng=10         ; level shift, so loop_a clears the pair emitters
+xrl tail_g gnd gnd rppd w=0.5u l=96u b=0                       ; 50 kohm, 15 uA follower bias
+xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4           ; short, keeps the tail gate pole well above the loop
 
 * REMAINDER FOLD
-* Gate on pair_e holds the QB collector one Vsg above the pair emitters.
-xpf rem pair_e ir_b vcc sg13_hv_pmos w=40u l=1u ng=4
-xnr rem rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2                ; unit 50 uA
+* The gate on pair_e holds the xqb collector one Vsg above the pair emitters.
+xpf rem pair_e ir_b vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xnr rem rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1                ; unit, W/L = 5 for matching at 50 uA
 
 * MAIN REFERENCE
-xpass vb_m en_h it20 gnd sg13_hv_nmos w=20u l=0.5u ng=2
+xpass vb_m en_h it20 gnd sg13_hv_nmos w=20u l=0.5u ng=2        ; passes it20, opens in power-down
 xqm vb_m vb_m gnd gnd npn13G2 Nx=2                              ; 1:20 to the 4 x Nx=10 tail
-xns01 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2             ; 10 units take I_C/20 out of it20
-xns02 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns03 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns04 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns05 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns06 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns07 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns08 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns09 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xns10 vb_m rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
+xns01 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1             ; 10 units take I_C/20 out of it20
+xns02 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns03 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns04 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns05 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns06 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns07 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns08 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns09 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xns10 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
 
 * CANCELLER REFERENCE
-xnc pc rem gnd gnd sg13_hv_nmos w=20u l=1u ng=2
-xpc pc pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4                  ; unit 50 uA
-xpo01 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4              ; 10 units give I_C/20
-xpo02 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo03 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo04 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo05 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo06 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo07 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo08 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo09 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xpo10 vb_c pc vcc vcc sg13_hv_pmos w=40u l=1u ng=4
-xqc vb_c vb_c gnd gnd npn13G2 Nx=2
+xnc nc_mid rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xncas pc ir_b nc_mid gnd sg13_hv_nmos w=80u l=1u ng=8            ; cascode, holds xnc near the VDS of xns
+xpc pc pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4                  ; unit, same cell as the trim_dac outputs
+xpcas vb_c pair_e po_mid vcc sg13_hv_pmos w=400u l=0.5u ng=40     ; holds the outputs near the diode's VDS
+xpo01 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4            ; 10 units give I_C/20
+xpo02 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo03 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo04 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo05 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo06 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo07 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo08 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo09 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpo10 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xqc vb_c vb_c gnd gnd npn13G2 Nx=2                              ; 1:20 to the 4 x Nx=10 tail
 
 * POWER-DOWN
 xnoffm vb_m en_hb gnd gnd sg13_hv_nmos w=4u l=0.5u
@@ -90,8 +94,13 @@ xnoffa loop_a en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xnoffb ir_b en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xnoffe pair_e en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xnoffr rem en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
-xnoffh vhold en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xpoffc pc en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
+
+* BASE LINE BLEEDS
+* Equal bleeds on both lines keep I_M - I_C unchanged. The one on vb_c pulls the
+* canceller tail fully off above the knee, where its reference carries no current.
+xbleedm vb_m gnd gnd rppd w=0.5u l=160u b=0                    ; 83 kohm, 10 uA
+xbleedc vb_c gnd gnd rppd w=0.5u l=160u b=0
 
 cw_vb_m vb_m gnd 5f    ; estimated wire load
 cw_vb_c vb_c gnd 5f    ; estimated wire load

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it by hand before any circuit was
+drawn. Each finding below was then fixed in the plan, or in the circuit where the circuit came
+later. The table says what covers each one now. A finding whose part is not built yet stays
+open and its key is in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The S21 budget summed to 8.5 dB, not 10 dB, and left out the kit's emitter resistance,
+       high injection and the coupling divider. Recomputed, typical S21 was 6.5 dB and the slow
+       corner 5.1 to 5.5 dB before extraction, below the 6 dB row.
+     - high
+     - Pairs at about 0.3 mA an emitter (32 emitters a side), balun near 0 dB into 40 ohm,
+       5 pF and 2 kohm coupling. The budget now gives 11.8 dB at typical.
+     - ac bench, s21_max row at every corner (schematic). Extraction comes with the layout.
+   * - 2
+     - The 10.0 dB trim target was out of the DAC's reach, so the slow process ended 1.6 dB
+       short after trim.
+     - high
+     - The target is reached at code 16 at typical. The DAC scales I_T by 0.70 + code/52.
+     - Open: trim_model, pretrim and trim_tt need the model and the trim logic.
+   * - 3
+     - At 71 mV a side the detector is not square law, so a square-law threshold trips 1.75 dB
+       high, and a 3 mV comparator offset is 0.47 dB.
+     - medium
+     - Target output of 100 mV a side, threshold from V_T ln I0(a/V_T) half a step above the
+       target, comparator offset sigma at most 0.5 mV.
+     - Detector and comparator are in the first cut. Open: trim_model and trim_tt.
+   * - 4
+     - A DC-coupled detector sees the output's common mode move 9.7 mV per trim step and 125 mV
+       between supplies against 0.5 mV of detected change, so the search pins at 0 or 31.
+     - high
+     - The detector is AC-coupled through cap_cmim, and detector and replica share one bias node.
+     - detector cell. Open: trim_tt.
+   * - 5
+     - With V_CTRL at 0.3 V the scaler and a powered V_knee divider draw 44 uA in power-down,
+       and a bench at 2.1 V cannot see it.
+     - medium
+     - The scaler and the V_knee divider are opened in power-down. pd_ua is the worse of
+       V_CTRL = 0.3 V and 2.1 V.
+     - supply bench, pd_current row.
+   * - 6
+     - A resistive common-mode drop in the balun vanishes at the microamp currents of an enable
+       edge, which put 1.55 to 1.82 V across the balun and 1.47 to 1.52 V across the cascode.
+     - high
+     - A diode-connected npn13G2 carries the balun's common-mode drop. Parking switches close
+       before the tails turn off and open after they are on.
+     - stress bench through both edges, vce_max row.
+   * - 7
+     - Trim steps reached the tails through 50 ns filters while the search waited 40 ns, which
+       cost 1.4 dB. The 30 ns fast-start pulse ended before its lines settled.
+     - high
+     - Lines driven by the DAC settle with time constants of at most 8 ns, the search waits three
+       clocks per bit, and the fast-start pulse is 50 ns.
+     - wake bench. Open: trim_tt and the model's code settling.
+   * - 8
+     - The trimmed code was lost at every reset, and a search that ended at code 0 or 31 gave no
+       flag.
+     - medium
+     - trim_sar gains code_in, load and pinned.
+     - Open: logic bench (reset then load).
+   * - 9
+     - The cancellation floor left out the converter's split error, and the slope followed the
+       resistor corners, giving 70 mV/dB and 19.7 dB at the fast, hot, low-supply crossing.
+     - medium
+     - Slope set to 60 mV/dB, and (delta/2 + epsilon) held to 0.012 at 3 sigma.
+     - gcr row with 30 mismatch samples at every corner. The crossing run is listed below.
+   * - 10
+     - The wake budget summed to 67 ns, not 65, and left out the coupling capacitors' 12 ns.
+       The CI estimate left out the model's block benches.
+     - low
+     - Wake budget 74 ns. The CI wall time is printed by every run of ``.ci/run``.
+     - wake row. CI time in the README.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the specification and the plan. Each was checked against the
+first cut where it had a part to check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - With en low, vcc ramping in 1 us charges the parked cascode line through about 230 kohm,
+       so it trails at 0.6 V while the outputs follow vcc, and the cascode sees about 2 V.
+     - Capacitors from each parked line to vcc and to gnd in the parking ratio, so the lines
+       follow vcc during a ramp.
+     - stress bench, which now starts with a 1 us vcc ramp with en low (vce_max row).
+   * - 2
+     - The wake row ran only at maximum gain and took the final value from the run's own end. At
+       low gain the output is the small difference of two tail currents and settles slowest.
+     - The wake bench runs at V_CTRL = 0.3, 1.2 and 2.1 V and reports the worst. The final
+       amplitude comes from a separate settled run with en high throughout.
+     - wake bench, wake row.
+   * - 3
+     - With vcc up and vlogic at 0 V the cross-coupled shifters can come up either way, so the
+       driver can wake by itself or leave the HBT nodes unparked.
+     - Every level_up has a weak pull-down on its output, so en and cal default to off while the
+       logic rail is absent.
+     - stress bench case no_logic (vce_max row), which also prints the supply current with the
+       logic rail at 0 V (pd_after_ua_no_logic).
+   * - 4
+     - drift_db was undefined. Taking the model's parameters at each corner's own temperature
+       searches again at -40 C or 85 C and measures only the trim error.
+     - The drift figure must search at 27 C, hold that code, and take the largest error from the
+       10.0 dB target over -40, 27 and 85 C at each process and supply corner.
+     - Open: model bench, drift_model row.
+   * - 5
+     - A fused code is restored by load, which a designer will make synchronous, but the plan
+       described clk as a tester clock that a product may tie off.
+     - The host must give clk edges while load is high, at any rate up to 50 MHz, and may then
+       stop clk.
+     - Open: logic bench, which must test reset, load and a stopped clock.

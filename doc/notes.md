@@ -1,0 +1,65 @@
+# Design notes
+
+Each design failure met on the way to the first cut, with its cause and fix. Figures come from
+block decks at the three CI corners unless a bench is named.
+
+## bias
+
+- The first line regulator had a PMOS input pair driving a PMOS pass device. The input device sat
+  near triode because the drive node was close to the pair's common node, which gave 18 to 39 mV
+  of offset at the fast corner. We moved to an NMOS input pair, fed from references raised to
+  1.2 to 1.3 V by V_BE multipliers.
+- A PMOS source-follower level shift for the references lost v_cas regulation at the slow
+  corner, because body effect (bulk on vcc) made the shift 1.2 to 1.3 V. It was dropped.
+- Pulling the regulator drive node to vcc in power-down opened a path through the amplifier pair
+  that drew 146 uA. The mirror path is now switched off, and the NMOS-input amplifier loses its
+  tail current in power-down.
+- A plain "V_BE plus PTAT drop" line tracked the RF devices' V_BE with 0.2 V of error over
+  -40 to 85 C. A V_BE multiplier whose gain is set together with the PTAT step now holds
+  v_cas - 2 V_BE at 0.250 to 0.251 V over that range.
+- An 8 um pass device ran in triode and gave 177 ohm of output resistance. A 40 um device with
+  RC compensation on the drive node gives 17 to 26 ohm with no peaking.
+- With a vcc ramp at the slow corner the PTAT core stuck at zero current. The start-up stop device
+  watched the cascode gate, which sat at 1.2 V with almost no current. The stop device is now
+  driven by a copy of the core current.
+- The currents took 190 ns to wake, because the core's 40 uA had to slew about 1.5 pF of mirror
+  gates. The core now runs at about 58 uA with a 40 uA turn-around, which gives 43 to 71 ns.
+- A 0.5 um tail-feed device gave a 28 % ratio error and 3.5 % spread across corners. It is now
+  0.7 um long with its width trimmed.
+- After enable the lines first drooped to about 0.8 V, because the filter and compensation
+  capacitors started from gnd or vcc. The parking string now presets them in power-down, through
+  series gates that keep the power-down current at zero.
+- The v_ce parking ratio came out at 0.367 against 0.40, because the parasitic capacitance to
+  gnd had been underestimated. Larger capacitors to vcc (8 pF) and gnd (5.6 pF) fixed it.
+- The NMOS current sinks read 4 % high from their higher drain voltage. The reference devices
+  were widened by 4 %.
+
+## gain_ctrl and trim_dac
+
+- At low V_CTRL the exponential pair's common mode collapsed (emitters at 0.03 V, xqa VCE 1.85 V
+  at the slow corner), because the scaler current flowed into the 24 kohm source resistance of
+  the knee divider. Raising the scaler resistance (about 7 kohm of rsil) and stiffening the
+  divider cut the shift to 0.12 V per volt of V_CTRL.
+- An HBT follower in the reference loop reached 2.03 V collector to emitter at enable, because
+  its PMOS-diode collector supply floated up while the follower was still off. It is now an NMOS
+  source follower.
+- The canceller path ran 6.7 % high and then 1.6 % low, because the mirror outputs sat at other
+  drain voltages than their diodes. An NMOS cascode gated from ir_b and a PMOS cascode gated
+  from the pair emitters leave about 0.8 %.
+- it20 and ir_b split by 0.76 % for the same reason. A PMOS cascode on it20 with its gate on gnd
+  fixed it.
+- The knee sat 50 mV low from the on-resistance of a 4 um divider switch. The switch is now 40 um.
+- The reference loop had only 25 to 52 degrees of phase margin. A series resistor on the
+  compensation capacitor adds a zero, and the margin is now 73 to 86 degrees.
+- The control sweep failed with NaN near the clamp, where xqb saturates by design and its
+  self-heating node diverged. Both pair devices now have selft=0, since turning it off in xqb
+  alone left a 2.6 mV pair offset that pulled the clamp in to e = 0.9. Each dissipates under
+  70 uW.
+- Enable kicked the DAC's reference node to -0.9 V and gave a 30 mA spike of I_M, because the
+  it20 line, parked at vcc, coupled through its cascode gate. it20 and ir_a are now parked low
+  and the cascode gate sits on gnd.
+- 0.36 mA of I_C remained above the knee because vb_c had no discharge path once its reference
+  went to zero. Equal 83 kohm bleeds on vb_m and vb_c fixed it.
+- Start-up of the tail references took 110 to 140 ns through slow gate lines and a 2 pF
+  compensation capacitor. Shorter devices, a smaller capacitor and a faster code mirror bring it
+  to 51 to 84 ns.
