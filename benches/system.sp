@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter vctrl dc = 2.1
-tran 2p 160n 0 5p
+tran 2p 160n 0 10p
 let vd = v(out_p) - v(out_n)
 wrdata system_out.txt vd
 let source_amplitude = sqrt(8*50*1e-3*10^(-18/10))

@@ -19,11 +19,11 @@ set logic = "$&logic"
 foreach vc 0.3 1.2 2.1
   alter vctrl dc = $vc
   alter @ven[pwl] = [ 0 $logic 1n $logic ]
-  tran 2p 30n 0 5p
+  tran 2p 30n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_ref_$vc vd
   alter @ven[pwl] = [ 0 0 20n 0 20.2n $logic ]
-  tran 2p 150n 0 5p
+  tran 2p 150n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_run_$vc vd
 end

@@ -39,8 +39,16 @@ xrk5 rk_4 gnd gnd rppd w=0.5u l=26u b=0
 * Above the knee xqb saturates, because ir_b cannot feed I_E. With the self-heating
 * node on, that state does not converge, so it is turned off in both devices (each
 * dissipates under 70 uW) to keep the pair matched.
-xqa loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0              ; 50 uA, same density as xqb at the knee
-xqb ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
+* Four instances a side, because the kit draws each instance's area apart by 10 % and
+* the pair offset moves the knee.
+xqa1 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0             ; 4 x 12.5 uA, same density as xqb at the knee
+xqa2 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0
+xqa3 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0
+xqa4 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0
+xqb1 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
+xqb2 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
+xqb3 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
+xqb4 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
 xpina loop_a en_hb ir_a vcc sg13_hv_pmos w=10u l=0.5u          ; opens ir_a in power-down
 
 * REFERENCE LOOP
@@ -54,24 +62,24 @@ xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4           ; short, keep
 * REMAINDER FOLD
 * The gate on pair_e holds the xqb collector one Vsg above the pair emitters.
 xpf rem pair_e ir_b vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xnr rem rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1                ; unit, W/L = 5 for matching at 50 uA
+xnr rem rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2                ; unit, W/L = 5 at 50 uA, 80 um2 for matching
 
 * MAIN REFERENCE
 xpass vb_m en_h it20 gnd sg13_hv_nmos w=20u l=0.5u ng=2        ; passes it20, opens in power-down
-xqm vb_m vb_m gnd gnd npn13G2 Nx=2                              ; 1:20 to the 4 x Nx=10 tail
-xns01 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1             ; 10 units take I_C/20 out of it20
-xns02 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns03 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns04 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns05 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns06 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns07 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns08 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns09 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
-xns10 vb_m rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xnref_m vb_m vb_m gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16            ; one unit of the 20-unit main tail
+xns01 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2             ; 10 units take I_C/20 out of it20
+xns02 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns03 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns04 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns05 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns06 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns07 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns08 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns09 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xns10 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
 
 * CANCELLER REFERENCE
-xnc nc_mid rem gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xnc nc_mid rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
 xncas pc ir_b nc_mid gnd sg13_hv_nmos w=80u l=1u ng=8            ; cascode, holds xnc near the VDS of xns
 xpc pc pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4                  ; unit, same cell as the trim_dac outputs
 xpcas vb_c pair_e po_mid vcc sg13_hv_pmos w=400u l=0.5u ng=40     ; holds the outputs near the diode's VDS
@@ -85,7 +93,7 @@ xpo07 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo08 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo09 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo10 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xqc vb_c vb_c gnd gnd npn13G2 Nx=2                              ; 1:20 to the 4 x Nx=10 tail
+xnref_c vb_c vb_c gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16            ; one unit of the 20-unit canceller tail
 
 * POWER-DOWN
 xnoffm vb_m en_hb gnd gnd sg13_hv_nmos w=4u l=0.5u

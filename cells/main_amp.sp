@@ -34,10 +34,28 @@ xrlp vcc outp gnd rppd w=20u l=4.6u b=0                 ; 60 ohm, 20 um wide for
 xrln vcc outn gnd rppd w=20u l=4.6u b=0
 
 * TAIL, 20 TIMES THE MAIN REFERENCE
-xqt1 em vb_tail gnd gnd npn13G2 Nx=10
-xqt2 em vb_tail gnd gnd npn13G2 Nx=10
-xqt3 em vb_tail gnd gnd npn13G2 Nx=10
-xqt4 em vb_tail gnd gnd npn13G2 Nx=10
+* MOS units rather than HBTs, because the kit gives each HBT instance 10 % area mismatch
+* and the two tails must track to about 1 % for the cancellation floor.
+xmt01 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16           ; 1 mA unit, long for matching and output resistance
+xmt02 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt03 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt04 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt05 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt06 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt07 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt08 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt09 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt10 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt11 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt12 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt13 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt14 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt15 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt16 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt17 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt18 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt19 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt20 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
 
 cw_bp bp gnd 15f                                        ; estimated wire load
 cw_bn bn gnd 15f                                        ; estimated wire load
