@@ -1,7 +1,7 @@
 * DRIVER, SUPPLIES AND LOAD
 * Every bench feeds the macro from a 50 ohm source into a 100 ohm load with 0.2 pF a side,
 * and the logic inputs through 1 kohm from the logic rail.
-.param vctrl=2.1 prf_dbm=-100 frf=5.2e9
+.param vctrl=2.1 prf_dbm=-100 frf=5.2e9 cal_level=0 clk_level=0
 .param vsrc='sqrt(8*50*1e-3*pwr(10, prf_dbm/10))'
 
 .include ../cells/semper_drive.sp
@@ -19,11 +19,14 @@ cload_p out_p 0 0.2p
 cload_n out_n 0 0.2p
 ccmp cmp_out 0 20f
 
-* TRIM CODE 16, CAL LOW, STROBE IDLE
+* TRIM CODE 16, CAL AND STROBE FROM THE LOGIC RAIL
+* cal_level and clk_level are 0 unless a bench sets them to vlogic.
 rtrim4 vlogic trim4 1k
 rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
-rcal cal 0 1k
-rclk cmp_clk 0 1k
+vcal cal_src 0 dc {cal_level}
+rcal cal_src cal 1k
+vclk clk_src 0 pulse(0 {clk_level} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_src cmp_clk 1k

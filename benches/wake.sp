@@ -11,6 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* The wake run lasts 280 ns after en, so that a slow corner still gives a figure.
 * For each V_CTRL a settled run with en high throughout gives the final amplitude, then the
 * wake run starts from power-down. The slowest tail settles at low gain, where the output is
 * the small difference of two large currents.
@@ -23,7 +24,7 @@ foreach vc 0.3 1.2 2.1
   let vd = v(out_p) - v(out_n)
   wrdata wake_ref_$vc vd
   alter @ven[pwl] = [ 0 0 20n 0 20.2n $logic ]
-  tran 2p 150n 0 10p
+  tran 2p 300n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_run_$vc vd
 end

@@ -1,15 +1,17 @@
 .subckt bias en_h en_hb ip_dac ip_det ip_cmp v_cas v_ce v_bal vb_bal vcc gnd
 
 * PTAT CORE
-xq_unit core_base core_base gnd gnd npn13G2 Nx=1 ; unit emitter
-xq_wide1 core_collector core_base core_emitter gnd npn13G2 Nx=1 ; 1:8 emitter ratio
-xq_wide2 core_collector core_base core_emitter gnd npn13G2 Nx=1
-xq_wide3 core_collector core_base core_emitter gnd npn13G2 Nx=1
-xq_wide4 core_collector core_base core_emitter gnd npn13G2 Nx=1
-xq_wide5 core_collector core_base core_emitter gnd npn13G2 Nx=1
-xq_wide6 core_collector core_base core_emitter gnd npn13G2 Nx=1
-xq_wide7 core_collector core_base core_emitter gnd npn13G2 Nx=1
-xq_wide8 core_collector core_base core_emitter gnd npn13G2 Nx=1
+* Self-heating is off in the core. Its thermal node went to NaN from the zero-current start in
+* some mismatch samples, and at 58 uA the devices warm by well under 1 K.
+xq_unit core_base core_base gnd gnd npn13G2 Nx=1 selft=0 ; unit emitter
+xq_wide1 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0 ; 1:8 emitter ratio
+xq_wide2 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+xq_wide3 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+xq_wide4 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+xq_wide5 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+xq_wide6 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+xq_wide7 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
+xq_wide8 core_collector core_base core_emitter gnd npn13G2 Nx=1 selft=0
 xr_ptat core_emitter gnd gnd rppd w=6u l=22.23u b=0 ; VT*ln8 over 0.97 kohm gives about 58 uA
 xm_level cascode_gate cascode_gate core_base gnd sg13_hv_nmos w=10u l=1u ; lifts the cascode gate one Vgs above VBE
 xm_cascode core_gate cascode_gate core_collector gnd sg13_hv_nmos w=10u l=1u ; matches xm_level, so the wide side sits at VCE = VBE

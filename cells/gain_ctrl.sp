@@ -62,24 +62,24 @@ xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4           ; short, keep
 * REMAINDER FOLD
 * The gate on pair_e holds the xqb collector one Vsg above the pair emitters.
 xpf rem pair_e ir_b vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xnr rem rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2                ; unit, W/L = 5 at 50 uA, 80 um2 for matching
+xnr rem rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2                ; unit, W/L = 5 at 50 uA, 39 um2 for matching against a fast rem line
 
 * MAIN REFERENCE
-xpass vb_m en_h it20 gnd sg13_hv_nmos w=20u l=0.5u ng=2        ; passes it20, opens in power-down
-xnref_m vb_m vb_m gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16            ; one unit of the 20-unit main tail
-xns01 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2             ; 10 units take I_C/20 out of it20
-xns02 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns03 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns04 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns05 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns06 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns07 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns08 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns09 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
-xns10 vb_m rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xpass vb_m en_h it20 gnd sg13_hv_nmos w=80u l=0.5u ng=8        ; passes it20 with 1.4 V of gate drive at 2.375 V, opens in power-down
+xnref_m vb_m vb_m gnd gnd sg13_hv_nmos w=112u l=1u ng=12            ; one unit of the 20-unit main tail
+xns01 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2             ; 10 units take I_C/20 out of it20
+xns02 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns03 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns04 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns05 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns06 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns07 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns08 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns09 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns10 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
 
 * CANCELLER REFERENCE
-xnc nc_mid rem gnd gnd sg13_hv_nmos w=20u l=4u ng=2
+xnc nc_mid rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
 xncas pc ir_b nc_mid gnd sg13_hv_nmos w=80u l=1u ng=8            ; cascode, holds xnc near the VDS of xns
 xpc pc pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4                  ; unit, same cell as the trim_dac outputs
 xpcas vb_c pair_e po_mid vcc sg13_hv_pmos w=400u l=0.5u ng=40     ; holds the outputs near the diode's VDS
@@ -93,7 +93,7 @@ xpo07 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo08 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo09 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo10 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xnref_c vb_c vb_c gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16            ; one unit of the 20-unit canceller tail
+xnref_c vb_c vb_c gnd gnd sg13_hv_nmos w=112u l=1u ng=12            ; one unit of the 20-unit canceller tail
 
 * POWER-DOWN
 xnoffm vb_m en_hb gnd gnd sg13_hv_nmos w=4u l=0.5u

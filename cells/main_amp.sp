@@ -36,26 +36,26 @@ xrln vcc outn gnd rppd w=20u l=4.6u b=0
 * TAIL, 20 TIMES THE MAIN REFERENCE
 * MOS units rather than HBTs, because the kit gives each HBT instance 10 % area mismatch
 * and the two tails must track to about 1 % for the cancellation floor.
-xmt01 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16           ; 1 mA unit, long for matching and output resistance
-xmt02 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt03 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt04 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt05 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt06 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt07 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt08 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt09 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt10 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt11 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt12 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt13 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt14 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt15 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt16 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt17 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt18 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt19 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
-xmt20 em vb_tail gnd gnd sg13_hv_nmos w=160u l=1.4u ng=16
+xmt01 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12           ; 1 mA unit, long for matching and output resistance
+xmt02 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt03 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt04 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt05 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt06 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt07 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt08 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt09 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt10 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt11 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt12 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt13 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt14 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt15 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt16 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt17 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt18 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt19 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt20 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
 
 cw_bp bp gnd 15f                                        ; estimated wire load
 cw_bn bn gnd 15f                                        ; estimated wire load

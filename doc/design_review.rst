@@ -114,8 +114,8 @@ first cut where it had a part to check.
    * - 3
      - With vcc up and vlogic at 0 V the cross-coupled shifters can come up either way, so the
        driver can wake by itself or leave the HBT nodes unparked.
-     - Every level_up has a weak pull-down on its output, so en and cal default to off while the
-       logic rail is absent.
+     - Every level_up has a gate capacitor from vcc on one latch node and a keeper on the other,
+       so en and cal come up off while the logic rail is absent. Neither draws static current.
      - stress bench case no_logic (vce_max row), which also prints the supply current with the
        logic rail at 0 V (pd_after_ua_no_logic).
    * - 4

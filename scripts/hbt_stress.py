@@ -2,8 +2,10 @@
 
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfmeas  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
@@ -146,16 +148,9 @@ def main():
         for case in ("sequence", "no_logic"):
             text = deck(template.replace(".param nologic=0", f".param nologic={int(case == 'no_logic')}"), devices)
             text = f"{text.splitlines()[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(text.splitlines()[1:])
-            path = os.path.join(folder, f"stress_{case}.sp")
-            with open(path, "w") as handle:
-                handle.write(text)
-            done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, timeout=3000)
-            with open(os.path.join(folder, f"stress_{case}.log"), "w") as handle:
-                handle.write(done.stdout + done.stderr)
-            if done.returncode != 0 or re.search(r"(?m)^(Error|.*[Tt]imestep too small)", done.stdout + done.stderr):
-                raise NetlistError(f"ngspice failed in case {case}; see stress_{case}.log")
-            runs.append((case, worst(done.stdout, len(devices)), done.stdout))
-    except (OSError, NetlistError, subprocess.TimeoutExpired, KeyError) as error:
+            output = rfmeas.run_deck(folder, f"stress_{case}", text, 50)
+            runs.append((case, worst(output, len(devices)), output))
+    except (OSError, NetlistError, rfmeas.MeasureError, KeyError) as error:
         print(f"hbt_stress: {error}", file=sys.stderr)
         return 1
     for case, found, _ in runs:

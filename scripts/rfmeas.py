@@ -1,7 +1,9 @@
 """Figures of the SEMPER-DRIVE benches, computed from what the ngspice decks write."""
 
-import cmath
 import math
+import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -36,6 +38,27 @@ def read_table(path, columns=None):
         if name.lower() not in table:
             raise MeasureError(f"{path} has no column {name}")
     return table
+
+
+# NGSPICE
+
+def run_deck(folder, name, text, minutes):
+    """Write NAME.sp in folder, run ngspice on it there, keep NAME.log, and return what it printed."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran out of time on {name}") from None
+    output = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    # ngspice goes on after a dropped card or a missing vector with only a warning.
+    trouble = r"(?m)^Error|[Tt]imestep too small|not a valid .* line, ignored|Warning from checkvalid|no such vector"
+    if done.returncode != 0 or re.search(trouble, output):
+        raise MeasureError(f"ngspice failed on {name}; see {name}.log")
+    return output
 
 
 # SINUSOIDS

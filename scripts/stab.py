@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -104,17 +103,6 @@ def break_loop(netlist):
     return netlist.replace(block[0], "\n".join(lines))
 
 
-def run(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, timeout=1800)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise StabError(f"ngspice failed on {name}; see {name}.log")
-
-
 def complex_column(table, name):
     return table[f"{name}r"] + 1j * table[f"{name}i"]
 
@@ -145,19 +133,19 @@ def main():
             common = f".include {header}\n.param vctrl={end}\n.include {top}\n{SURROUNDINGS}"
             sub = os.path.join(folder, f"vctrl_{tag}")
             os.makedirs(sub, exist_ok=True)
-            run(sub, "two_port", f"SEMPER-DRIVE two-port at V_CTRL = {end} V\n.include {netlist}\n{common}\n"
-                f"{PORTS}{TWO_PORT}.end\n")
+            rfmeas.run_deck(sub, "two_port", f"SEMPER-DRIVE two-port at V_CTRL = {end} V\n.include {netlist}\n{common}\n"
+                f"{PORTS}{TWO_PORT}.end\n", 30)
             mu, where = mu_from_files(os.path.join(sub, "forward.txt"), os.path.join(sub, "reverse.txt"))
             print(f"mu_min_{tag} = {mu:.4f}")
             print(f"* least mu at {where / 1e9:.2f} GHz for V_CTRL = {end} V")
-            run(sub, "loop", f"SEMPER-DRIVE reference loop at V_CTRL = {end} V\n.include {broken}\n{common}\n"
-                f"rs src_none rf_in 50\nvs src_none 0 dc 0\nrload out_p out_n 100\ncload_p out_p 0 0.2p\ncload_n out_n 0 0.2p\n{LOOP}.end\n")
+            rfmeas.run_deck(sub, "loop", f"SEMPER-DRIVE reference loop at V_CTRL = {end} V\n.include {broken}\n{common}\n"
+                f"rs src_none rf_in 50\nvs src_none 0 dc 0\nrload out_p out_n 100\ncload_p out_p 0 0.2p\ncload_n out_n 0 0.2p\n{LOOP}.end\n", 30)
             table = rfmeas.read_table(os.path.join(sub, "loop.txt"), ["frequency", "loopr", "loopi"])
             margin = rfmeas.phase_margin(table["frequency"], complex_column(table, "loop"))
             print(f"loop_pm_{tag}_deg = {margin:.2f}")
             mus.append(mu)
             margins.append(margin)
-    except (OSError, StabError, rfmeas.MeasureError, subprocess.TimeoutExpired) as error:
+    except (OSError, StabError, rfmeas.MeasureError) as error:
         print(f"stab: {error}", file=sys.stderr)
         return 1
     print(f"mu_min = {min(mus):.4f}")

@@ -227,3 +227,18 @@ def test_tone_command_gives_s21(tmp_path, capsys):
     write_table(path, ["time", "vd"], [time, 0.2 * np.sin(2 * np.pi * F * time)])
     rfmeas.command_tone([str(path), str(F), "0.1", "2e-9", "12e-9", "gain_db"])
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(20 * math.log10(2 * math.sqrt(2)), abs=0.02)
+
+
+# NGSPICE RUNS
+
+def test_run_deck_returns_output_of_a_good_deck(tmp_path):
+    text = "divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    output = rfmeas.run_deck(str(tmp_path), "good", text, 1)
+    assert float(output.split("v(b) =")[1].split()[0]) == pytest.approx(0.75)
+    assert (tmp_path / "good.log").exists()
+
+
+def test_run_deck_fails_on_a_broken_deck(tmp_path):
+    text = "broken\nv1 a 0 dc 1\nr1 a b\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.run_deck(str(tmp_path), "broken", text, 1)

@@ -63,3 +63,57 @@ block decks at the three CI corners unless a bench is named.
 - Start-up of the tail references took 110 to 140 ns through slow gate lines and a 2 pF
   compensation capacitor. Shorter devices, a smaller capacitor and a faster code mirror bring it
   to 51 to 84 ns.
+
+## Tails and the cancellation floor
+
+- With HBT tails (4 x Nx=10 against an Nx=2 reference) the gcr bench gave 15.4 to 40 dB over 30
+  mismatch samples at tt, 8 of them under 20 dB. The kit's mismatch model draws each HBT
+  instance's area with 10 % sigma whatever its size, so a one-instance reference sets the tail
+  current to about 10 %, and I_M - I_C at minimum gain moved by 5 % of I_T. The tails and their
+  references are now sg13_hv NMOS units (160/1.4 um), 20 in each tail and one in each reference.
+- The same samples still reached 20.7 dB at worst. The remainder mirror in gain_ctrl (one
+  10/2 um NMOS unit) and the single-instance exponential pair were the next terms. The mirror
+  units are now 20/4 um and the pair has four instances a side, which gave 22.8 to 23.5 dB as the
+  worst of 30 samples at each corner (gcr bench, schematic).
+- Some mismatch samples lost their operating point, always with the PTAT core's xq_unit as the
+  failing device and its thermal node at NaN. A tighter reltol rescued some samples and broke
+  others. Self-heating is now off in the nine core HBTs, which carry 58 uA and warm by well
+  under 1 K, and every failing sample converges at the default tolerance.
+- it20 reached the main reference through a 20 um pass switch that throttled it at 2.375 V and
+  85 C, where its source sits 0.96 V above gnd. I_M fell to 12 mA at the slow corner and the
+  p1db bench gave -6.3 dBm. An 80 um switch gives 21 mA there.
+
+## Level shifters, detector and comparator
+
+- level_up took 3.2 ns at the slow corner because the 1.2 V inverter was too weak and the output
+  stage loaded the latch. A larger inverter and tapered buffers bring it to 1.76 ns.
+- level_up's output rose with vcc at power-up, because it was taken through an odd chain from
+  the latch. It now comes from the other latch node through two inverters.
+- With vlogic absent the latch settled with both nodes high, because the keeper released too
+  early. The keeper is now gated by the latch node itself.
+- On slow vcc ramps at the slow corner the output glitched to 2.1 V by capacitive coupling. A
+  gate capacitor from vcc on the latch node and a stronger pull-up fixed it.
+- level_down took 2.4 ns at the slow corner, because the thick-oxide devices have little
+  overdrive at 1.08 V. Larger devices give 1.24 ns.
+- The detector's first cut switched its collector rail and grounded it in standby. The
+  AC-coupled bases and the hold capacitor lagged the rail, which gave 2.1 V collector to emitter
+  at enable. Everything now parks at vcc, and the ip_det path and the tails are switched instead.
+- The comparator's input pair saw 1.56 to 1.71 V at enable because its collectors were parked at
+  vcc. The tail, collectors and cascode base now park at det.
+- The comparator's cascode saw 1.79 V at disable from latch precharge kickback. A faster tail
+  shutdown, a slower cascode park and 150 fF on the preamplifier outputs fixed it.
+- An Nx=8 comparator pair gave 5 mV of offset sigma, again from the size-independent HBT area
+  mismatch. 16 instances a side and a larger latch give about 1.3 mV (10 seeds at tt), which is
+  still above the 0.5 mV that the trim budget assumes. This stays open with the trim rows.
+- The first comparator decision after enable was wrong at the slow corner, because the tail
+  mirror gate took 38 ns to charge. Shorter mirror devices and twice the reference current
+  fixed it.
+
+## Wake-up against the cancellation floor
+
+- With the long MOS tail units (160/1.4 um) and 20/4 um remainder mirrors, the wake bench at
+  V_CTRL = 0.3 V showed full gain for 60 ns after the main tail came up, because the canceller
+  reference arrives through a chain of slews (DAC summing node, remainder line, PMOS feed, tail
+  gate line), and the run still sat 6.5 dB high at 130 ns after en. The larger gates had slowed
+  the remainder line and the tail gate lines several times over. The tail units are now
+  112/1.0 um and the remainder units 14/2.8 um, a middle ground between matching and speed.
