@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/semper_drive.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff ac bench
+.PHONY: test unit signoff ac bench plot
 
 # Unit tests of the measurement scripts, then every check of the sign-off configuration.
 test: unit signoff
@@ -22,3 +22,10 @@ ac:
 # Any other bench while designing: make bench BENCH=wake CORNER=slow
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# S21 against V_CTRL at the three corners, from the sweeps of the last signoff run.
+plot:
+	python3 scripts/plot_gain.py doc/gain_vs_vctrl.png \
+	  tt build/signoff/semper_drive/spec/ac/tt/ac_sweep.txt \
+	  slow build/signoff/semper_drive/spec/ac/slow/ac_sweep.txt \
+	  fast build/signoff/semper_drive/spec/ac/fast/ac_sweep.txt

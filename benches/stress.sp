@@ -35,8 +35,8 @@ rclk cmp_clk 0 1k
 set num_threads=1
 tran 5p 1.5u 0 50p
 meas tran ivcc_end avg i(vvcc) from=1.45u to=1.5u
-let pd_after_ua = -1e6*ivcc_end
-print pd_after_ua
+let supply_end_ua = -1e6*ivcc_end
+print supply_end_ua
 * HBT PROBES
 .endc
 .end

@@ -130,3 +130,46 @@ first cut where it had a part to check.
      - The host must give clk edges while load is high, at any rate up to 50 MHz, and may then
        stop clk.
      - Open: logic bench, which must test reset, load and a stopped clock.
+
+Review of the MOS tails
+-----------------------
+
+The HBT tails of the plan were replaced by 20 sg13_hv NMOS units a tail against a one-unit
+reference in gain_ctrl, because the kit's HBT mismatch failed the gain-control range (see the
+design notes). The change was reviewed against the specification and the plan alone, by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At the slow corner with e near 0.8, the canceller reference gets about 78 uA to charge
+       about 10 pF of tail gates to threshold, so the output carries I_M alone for about 100 ns
+       and misses the 0.5 dB window at 100 ns.
+     - high
+     - Open. A four-unit reference at 1:5 (about +3 mA) or a buffered gate line is the suggested
+       fix. The wake row misses at tt and slow for the same slew chain.
+     - wake bench at V_CTRL = 0.3, 1.2 and 2.1 V (wake row, listed in ``signoff/pending``).
+   * - 2
+     - The tail mirrors alone use the whole (delta/2 + epsilon) budget of 1.2 % at 3 sigma, so a
+       negative floor can bend the bottom of the dB-linearity window.
+     - medium
+     - None yet. The gain-control range holds with margin.
+     - gcr bench, 30 samples at each corner (worst 22.9 dB). dle is taken without mismatch.
+   * - 3
+     - Gate lines left on their diodes in power-down decay slowly and the tails carry 20 times
+       the decay current, about 8 uA at 85 C.
+     - medium
+     - Already handled: vb_m and vb_c have NMOS pull-downs to gnd driven by en_hb.
+     - supply bench, pd_current row.
+   * - 4
+     - The reference sits at Vds = Vgs and the tail at 0.45 V, a 7 % loss that grows when hot and
+       halves the P1dB margin at the slow corner.
+     - low
+     - None. The loss is common to both tails, so the gain law holds.
+     - p1db bench at the slow corner and 85 C (op1db row).

@@ -13,7 +13,7 @@ import rfmeas  # noqa: E402
 
 
 def main(argv):
-    if len(argv) < 3 or len(argv) % 2 == 0:
+    if len(argv) < 4 or len(argv) % 2 == 1:
         print("usage: plot_gain.py OUT.png LABEL SWEEP [LABEL SWEEP ...]", file=sys.stderr)
         return 2
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)

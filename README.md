@@ -26,7 +26,64 @@ wire loads) in ngspice at tt, 2.5 V and 27 C, at trim code 16 with cal low, in t
 corners are in `build/signoff/semper_drive/spec/table.md` after a run, and open rows are listed
 in `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | Bench | tt | Worst corner | Limit | Status |
+|---|---|---|---|---|---|
+| Maximum-gain S21 at 5.2 GHz | ac | 11.29 dB | 10.13 dB (slow) | at least 6 dB | met |
+| Gain-control range, 30 mismatch samples a corner | gcr | 23.06 dB (least sample) | 22.93 dB (slow) | at least 20 dB | met |
+| Control slope over the central 18 dB | ac | 59.7 mV/dB | 55.5 to 64.0 mV/dB | 45 to 85 mV/dB | met |
+| dB-linearity error | ac | 0.035 dB | 0.098 dB (slow) | at most 1.5 dB | met |
+| Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db | | -1.51 dBm | at least -4 dBm | met |
+| Wake-up to within 0.5 dB | wake | 108.5 ns | 138.3 ns (slow) | at most 100 ns | missed, pending |
+| Supply power at maximum gain | supply | 63.97 mW | | at most 80 mW | met |
+| Power-down current at 85 C | supply | 1.88 uA | 2.20 uA (fast) | at most 5 uA | met |
+| Largest HBT collector-emitter voltage | stress | 1.330 V | 1.413 V (fast) | at most 1.5 V | met |
+| Whole circuit, power-down to gain | system | 10.92 dB | 9.67 dB (slow) | at least 6 dB | met |
+| Least mu, 0.1 to 20 GHz | stab | 1.333 | 1.298 (slow) | at least 1 | met |
+| Reference-loop phase margin | stab | 66.5 deg | 66.4 deg (slow) | at least 45 deg | met |
+| Bias start-up after a 1 us ramp | startup | 0 ns | 46.2 ns (slow) | at most 1000 ns | met |
+| Input return loss (stretch) | ac | -27.7 dB | -22.1 dB (slow) | at most -10 dB | met |
+| Noise figure (stretch, estimated from .noise) | noise | 13.8 dB | 14.2 dB (fast) | at most 8 dB | missed |
+
+The figures come from the `signoff run` of 23 December 2026 on the schematic, read from its
+`build/signoff/semper_drive/spec/values.csv`. A start-up of 0 ns means that the PTAT core had
+settled before vcc reached 90 % of its ramp. The trim, model, logic and flow rows are not built
+yet. That run took 30 minutes of wall time on 8 cores (the wake bench, 300 ns of transient at
+three control voltages, is the longest single run), against the plan's estimate of under 20.
+
+![S21 against V_CTRL at the three corners](doc/gain_vs_vctrl.png)
+
+The plot is made by `make plot` (`scripts/plot_gain.py`) from the ac bench's sweeps of the same
+run.
+
+## How it works
+
+- **Balun.** rf_in is terminated by 50 ohm of rppd and AC-coupled to one base of an
+  emitter-coupled npn13G2 pair. The other base is AC-grounded. The collectors carry 40 ohm loads
+  under a diode-connected npn13G2, so the balun's common-mode drop holds at the microamp currents
+  of an enable edge.
+- **Main pair and canceller.** Both CE pairs have 32 emitters a side and the same coupling
+  (5 pF, 2 kohm to v_ce). The main pair's collectors go to the cascode emitters xp and xn, the
+  canceller's go to the opposite ones, and one CB cascode pair into 60 ohm loads serves both.
+- **Gain law.** gain_ctrl sets the main tail I_M = I_T(1+e)/2 and the canceller tail
+  I_C = I_T(1-e)/2 with e = min(1, exp((V_CTRL - V_knee)/V_g)), V_knee = 0.78 vcc and
+  V_g set by an rppd over rsil scaler for 60 mV/dB. The output current is I_T e and
+  I_M + I_C stays at I_T, so the supply current and the load drop do not move with gain.
+- **Tails.** Both tails are 20 units of sg13_hv NMOS against a one-unit reference in gain_ctrl.
+  HBT tails were tried first and failed the gain-control range under mismatch, because the kit
+  draws each HBT instance's area with 10 % sigma whatever its size.
+- **Bias and trim.** A PTAT core with start-up feeds the trim DAC, which scales I_T by
+  0.70 + code/52, and regulated lines for the cascode (2 V_BE + 0.25 V), the CE bases
+  (V_BE + 0.45 V) and the balun bases (V_BE + 0.65 V). In power-down one rppd string parks the
+  lines at 0.72, 0.40 and 0.65 of vcc, with capacitors to vcc and gnd in the same ratios so the
+  parked lines follow a supply ramp.
+- **Trim sensor.** With cal high, an AC-coupled full-wave HBT detector on the outputs and its
+  replica feed an HBT preamplifier and a latch strobed by cmp_clk. cmp_out is high when the
+  output is above the trim target of 100 mV a side.
+
+The trim logic (trim_sar) and the real-number model are not built yet, so the trim code is a
+static input here. When trim_sar comes, its load input will be synchronous, so the host must give
+clk edges while load is high, at any rate up to 50 MHz, to restore a fused code after reset. It
+may stop clk afterwards.
 
 ## Set-up
 
