@@ -1,7 +1,7 @@
 .subckt balun rf_in outp outn v_bal vb_tail vcc gnd
 
 * INPUT TERMINATION AND COUPLING
-xrterm rf_in gnd gnd rppd w=10u l=1.85u b=0           ; 50 ohm to gnd, 10 um wide for ESD-free current density
+xrterm rf_in gnd gnd rppd w=10u l=1.85u b=0           ; 50 ohm to gnd, 10 um wide for the input current density
 xcin rf_in bin cap_cmim w=58u l=58u                     ; 5 pF, 6 ohm at 5.2 GHz against the 50 ohm port
 xrb1 v_bal bin gnd rppd w=1u l=7.4u b=0                 ; 2 kohm bias feed, 40 times the port impedance
 xrb2 v_bal bref gnd rppd w=1u l=7.4u b=0
@@ -21,12 +21,12 @@ xqt2 tail vb_tail gnd gnd npn13G2 Nx=8
 * LOADS UNDER ONE V_BE
 * A diode carries the common-mode drop so that it holds at the microamp currents of an enable edge.
 xqd vcc vcc cm gnd npn13G2 Nx=8                         ; 0.5 mA an emitter at 4 mA
-xrl1 cm outp gnd rppd w=6u l=0.9u b=0                     ; 40 ohm load
+xrl1 cm outp gnd rppd w=6u l=0.9u b=0                   ; 40 ohm load
 xrl2 cm outn gnd rppd w=6u l=0.9u b=0
 xcm cm gnd cap_cmim w=20u l=20u                         ; 0.6 pF, holds cm for common-mode residue
 
 cw_in bin gnd 10f                                       ; estimated wire load
-cw_outp outp gnd 15f                                        ; estimated wire load
-cw_outn outn gnd 15f                                        ; estimated wire load
+cw_outp outp gnd 15f                                    ; estimated wire load
+cw_outn outn gnd 15f                                    ; estimated wire load
 cw_tail tail gnd 10f                                    ; estimated wire load
 .ends balun

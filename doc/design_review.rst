@@ -117,7 +117,7 @@ first cut where it had a part to check.
      - Every level_up has a gate capacitor from vcc on one latch node and a keeper on the other,
        so en and cal come up off while the logic rail is absent. Neither draws static current.
      - stress bench case no_logic (vce_max row), which also prints the supply current with the
-       logic rail at 0 V (pd_after_ua_no_logic).
+       logic rail at 0 V (supply_end_ua_no_logic, 4.3 uA at the fast corner).
    * - 4
      - drift_db was undefined. Taking the model's parameters at each corner's own temperature
        searches again at -40 C or 85 C and measures only the trim error.

@@ -6,7 +6,8 @@ amplified by a differential CE-CB cascode into a 100 ohm load. A cross-coupled c
 driven from the same balun outputs, injects an antiphase current into the cascode's emitter
 nodes. V_CTRL moves current from the canceller tail to the main tail, so the output follows an
 exponential of V_CTRL and the gain in dB is linear in V_CTRL. The driver powers down between
-packets and returns to its final gain within 100 ns of en. A diode detector and a latched
+packets, and the specification asks for final gain within 100 ns of en, which this first cut
+still misses. A diode detector and a latched
 comparator on the output let a 5-bit successive-approximation search trim the main bias at test.
 
 The feedforward-cancellation topology follows Kim, "Monolithic SiGe HBT Feedforward Variable Gain
@@ -18,13 +19,13 @@ rf_in -[50 ohm]-+-C- balun --+--> main pair (CE) --+ cascode (CB) --+--> out_p /
 v_ctrl -> gain_ctrl -> I_M, I_C tails         en, cal, trim[4:0], cmp_clk -> level_up -> bias, trim_dac
 ```
 
-## Results at typical
+## Results
 
 All figures below come from the schematic (transistor level, with junction areas and estimated
-wire loads) in ngspice at tt, 2.5 V and 27 C, at trim code 16 with cal low, in the run of
-`make test` named beside each. Nothing here is extracted yet. Rows at the slow and fast
-corners are in `build/signoff/semper_drive/spec/table.md` after a run, and open rows are listed
-in `signoff/pending`.
+wire loads) in ngspice, at trim code 16 with cal low. The tt column is 2.5 V and 27 C, and the
+worst of the three CI corners is given beside it. Nothing here is extracted yet. A run writes the
+whole table to `build/signoff/semper_drive/spec/table.md`, and open rows are listed in
+`signoff/pending`.
 
 | Figure | Bench | tt | Worst corner | Limit | Status |
 |---|---|---|---|---|---|
@@ -47,8 +48,10 @@ in `signoff/pending`.
 The figures come from the `signoff run` of 23 December 2026 on the schematic, read from its
 `build/signoff/semper_drive/spec/values.csv`. A start-up of 0 ns means that the PTAT core had
 settled before vcc reached 90 % of its ramp. The trim, model, logic and flow rows are not built
-yet. That run took 30 minutes of wall time on 8 cores (the wake bench, 300 ns of transient at
-three control voltages, is the longest single run), against the plan's estimate of under 20.
+yet. That run took 30 minutes of wall time on 8 cores. The whole `.ci/run` on a clean clone,
+with the sensor bench added, took 1912 s (32 minutes) for `make test` on the same 8 cores,
+against the plan's estimate of under 20 minutes. The wake bench, 300 ns of transient at three
+control voltages, is the longest single run.
 
 ![S21 against V_CTRL at the three corners](doc/gain_vs_vctrl.png)
 

@@ -1,7 +1,8 @@
 # Design notes
 
 Each design failure met on the way to the first cut, with its cause and fix. Figures come from
-block decks at the three CI corners unless a bench is named.
+block decks run at the three CI corners outside the project's benches (they are not kept),
+unless a bench is named.
 
 ## bias
 
@@ -117,3 +118,10 @@ block decks at the three CI corners unless a bench is named.
   gate line), and the run still sat 6.5 dB high at 130 ns after en. The larger gates had slowed
   the remainder line and the tail gate lines several times over. The tail units are now
   112/1.0 um and the remainder units 14/2.8 um, a middle ground between matching and speed.
+  The wake bench then gave 108.5 ns at tt, 138.3 ns at slow and 96.0 ns at fast, and the row
+  stays open. This is the first recorded attempt on it.
+- In a block deck of trim_dac and gain_ctrl alone at tt (ideal ip_dac step, real tails), the
+  output at V_CTRL = 0.3 V needed 95 ns to come within 0.5 dB. Capacitive kicks from en onto
+  the DAC summing node, the remainder line, the PMOS feed and both tail lines (ideal capacitors)
+  put each node near its final level at the edge, but the settling only fell to 84 ns, because
+  the remainder line then creeps the last 0.2 V. The kicks were not kept.
