@@ -65,7 +65,8 @@ First review of the plan
      - high
      - Lines driven by the DAC settle with time constants of at most 8 ns, the search waits three
        clocks per bit, and the fast-start pulse is 50 ns.
-     - wake bench. Open: trim_tt and the model's code settling.
+     - wake bench, whose row misses and is listed, because the lines that the DAC drives take
+       longer than 8 ns in the first cut. Open: trim_tt and the model's code settling.
    * - 8
      - The trimmed code was lost at every reset, and a search that ended at code 0 or 31 gave no
        flag.
@@ -77,7 +78,8 @@ First review of the plan
        resistor corners, giving 70 mV/dB and 19.7 dB at the fast, hot, low-supply crossing.
      - medium
      - Slope set to 60 mV/dB, and (delta/2 + epsilon) held to 0.012 at 3 sigma.
-     - gcr row with 30 mismatch samples at every corner. The crossing run is listed below.
+     - gcr row with 30 mismatch samples at every corner. The crossing run outside CI is on the
+       pending list.
    * - 10
      - The wake budget summed to 67 ns, not 65, and left out the coupling capacitors' 12 ns.
        The CI estimate left out the model's block benches.
