@@ -44,9 +44,12 @@ whole table to `build/signoff/semper_drive/spec/table.md`, and open rows are lis
 | Bias start-up after a 1 us ramp | startup | 0 ns | 46.2 ns (slow) | at most 1000 ns | met |
 | Input return loss (stretch) | ac | -27.7 dB | -22.1 dB (slow) | at most -10 dB | met |
 | Noise figure (stretch, estimated from .noise) | noise | 13.8 dB | 14.2 dB (fast) | at most 8 dB | missed |
+| cmp_out, output 4 dB under the trim target (project row) | sensor | 0.00 V | 0.00 V | -0.05 to 0.1 V | met |
+| cmp_out, output 4 dB over the trim target (project row) | sensor | 1.20 V | 1.08 V (slow, vlogic 1.08 V) | at least 0.9 V | met |
 
 The figures come from the `signoff run` of 23 December 2026 on the schematic, read from its
-`build/signoff/semper_drive/spec/values.csv`. A start-up of 0 ns means that the PTAT core had
+`build/signoff/semper_drive/spec/values.csv`. The sensor rows come from the `.ci/run` on a clean
+clone that followed it, which gave the same value for every other row. A start-up of 0 ns means that the PTAT core had
 settled before vcc reached 90 % of its ramp. The trim, model, logic and flow rows are not built
 yet. That run took 30 minutes of wall time on 8 cores. The whole `.ci/run` on a clean clone,
 with the sensor bench added, took 1912 s (32 minutes) for `make test` on the same 8 cores,
@@ -55,8 +58,8 @@ control voltages, is the longest single run.
 
 ![S21 against V_CTRL at the three corners](doc/gain_vs_vctrl.png)
 
-The plot is made by `make plot` (`scripts/plot_gain.py`) from the ac bench's sweeps of the same
-run.
+The plot is made by `make plot` (`scripts/plot_gain.py`, which needs matplotlib) from the ac
+bench's sweeps of the same run.
 
 ## How it works
 
@@ -100,7 +103,8 @@ make test     # unit tests of the measurement scripts, then signoff run on signo
 `make test` is what `.ci/run` calls. `make bench BENCH=wake CORNER=slow` runs any other bench at
 one corner while designing.
 
-The project needs these tools on the PATH: ngspice (45), python3 with NumPy and pytest, and
+The project needs these tools on the PATH: ngspice (45), python3 with NumPy and pytest (which
+`.ci/run` installs), and
 `signoff`, the project's sign-off command. `signoff run` runs every bench at the typical, slow and
 fast corners, with the mismatch samples where a row asks for them, and holds each figure to the
 locked limits in `signoff/semper_drive.limits.toml`. Only a last line of `SIGNOFF PASS` is signed
@@ -112,7 +116,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 |---|---|---|---|
 | rf_in | input | RF | Single-ended input, 50 ohm on chip to gnd, AC-coupled to the balun |
 | out_p, out_n | output | RF | Differential output into 100 ohm, DC about vcc - 0.6 V |
-| v_ctrl | input | 0.3 to 2.1 V | Gain control, about 120 kohm |
+| v_ctrl | input | 0.3 to 2.1 V | Gain control, about 120 kohm in a block deck of gain_ctrl |
 | en | input | 1.2 V logic | High turns the driver on, low is power-down |
 | cal | input | 1.2 V logic | High powers the trim sensor |
 | trim4 .. trim0 | input | 1.2 V logic | Main-bias trim code, gain rises with the code, 16 is mid-scale |
@@ -123,7 +127,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | gnd | ground | | One ground for both rails and the substrate |
 
 With vcc up and vlogic absent, every level shifter comes up low, so the driver stays in
-power-down.
+power-down. The stress bench has that case, where the vcc current settles to 3.7 to 4.3 uA.
 
 ## Layout of the repository
 

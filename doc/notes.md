@@ -125,3 +125,15 @@ unless a bench is named.
   the DAC summing node, the remainder line, the PMOS feed and both tail lines (ideal capacitors)
   put each node near its final level at the edge, but the settling only fell to 84 ns, because
   the remainder line then creeps the last 0.2 V. The kicks were not kept.
+
+## Benches
+
+- The first ac sweep lost its loop counter after the first point, because every ngspice analysis
+  opens a plot of its own and a vector made by let lives in the plot that was current. Counters
+  now live in the const plot and values that must outlive an analysis are copied into set
+  variables. The gcr, p1db, wake and supply decks had the same fault and the same fix.
+- wrdata took a file name such as p1db_$index.txt as the variable index.txt. The data files now
+  carry no extension.
+- ngspice went on after a dropped card or a missing vector with only a warning, so a command bench
+  could have read a half-run deck. run_deck now fails on those warnings too, and a unit test
+  feeds it a broken deck.
