@@ -156,7 +156,8 @@ design notes). The change was reviewed against the specification and the plan al
      - high
      - Open. A four-unit reference at 1:5 (about +3 mA) or a buffered gate line is the suggested
        fix. The wake row misses at tt and slow for the same slew chain.
-     - wake bench at V_CTRL = 0.3, 1.2 and 2.1 V (wake row, listed in ``signoff/pending``).
+     - wake bench at V_CTRL = 0.3, 1.2 and 2.1 V (wake row, listed in ``signoff/pending``). The
+       case at e near 0.8 (V_CTRL about 1.85 V) is not run itself.
    * - 2
      - The tail mirrors alone use the whole (delta/2 + epsilon) budget of 1.2 % at 3 sigma, so a
        negative floor can bend the bottom of the dB-linearity window.

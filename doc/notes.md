@@ -51,7 +51,8 @@ unless a bench is named.
   fixed it.
 - The knee sat 50 mV low from the on-resistance of a 4 um divider switch. The switch is now 40 um.
 - The reference loop had only 25 to 52 degrees of phase margin. A series resistor on the
-  compensation capacitor adds a zero, and the margin is now 73 to 86 degrees.
+  compensation capacitor adds a zero. The margin is now 73 to 86 degrees in the block deck, and
+  66.4 to 71.6 degrees in the stab bench with the whole circuit.
 - The control sweep failed with NaN near the clamp, where xqb saturates by design and its
   self-heating node diverged. Both pair devices now have selft=0, since turning it off in xqb
   alone left a 2.6 mV pair offset that pulled the clamp in to e = 0.9. Each dissipates under
@@ -75,7 +76,9 @@ unless a bench is named.
 - The same samples still reached 20.7 dB at worst. The remainder mirror in gain_ctrl (one
   10/2 um NMOS unit) and the single-instance exponential pair were the next terms. The mirror
   units are now 20/4 um and the pair has four instances a side, which gave 22.8 to 23.5 dB as the
-  worst of 30 samples at each corner (gcr bench, schematic).
+  worst of 30 samples at each corner (gcr bench, schematic). The mirror units and the tails were later cut back for
+  wake-up (see below), and the cells as they stand give 22.9 to 23.1 dB as the worst sample at
+  each corner.
 - Some mismatch samples lost their operating point, always with the PTAT core's xq_unit as the
   failing device and its thermal node at NaN. A tighter reltol rescued some samples and broke
   others. Self-heating is now off in the nine core HBTs, which carry 58 uA and warm by well
