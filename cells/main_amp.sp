@@ -27,7 +27,9 @@ xq4a outp v_cas xn gnd npn13G2 Nx=8
 xq4b outp v_cas xn gnd npn13G2 Nx=8
 xq4c outp v_cas xn gnd npn13G2 Nx=8
 xq4d outp v_cas xn gnd npn13G2 Nx=8
-xccas v_cas gnd cap_cmim w=80u l=80u                    ; 9.6 pF, 3 ohm at 5.2 GHz under the cascode bases
+* One MIM device may hold at most 75 x 75 um, so the 9.6 pF is two devices.
+xccas1 v_cas gnd cap_cmim w=56.6u l=56.6u                ; 2 x 4.8 pF, 3 ohm at 5.2 GHz under the cascode bases
+xccas2 v_cas gnd cap_cmim w=56.6u l=56.6u
 
 * LOADS
 xrlp vcc outp gnd rppd w=20u l=4.6u b=0                 ; 60 ohm, 20 um wide for 10 mA
