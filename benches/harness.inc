@@ -19,13 +19,19 @@ cload_p out_p 0 0.2p
 cload_n out_n 0 0.2p
 ccmp cmp_out 0 20f
 
-* TRIM CODE 16, CAL AND STROBE FROM THE LOGIC RAIL
-* cal_level and clk_level are 0 unless a bench sets them to vlogic.
-rtrim4 vlogic trim4 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+* TRIM CODE, CAL AND STROBE FROM THE LOGIC RAIL
+* The code is 16 unless a bench alters the bit sources. cal_level and clk_level are 0 unless a
+* bench sets them to vlogic.
+vtrim4 trim4_src 0 dc {vlogic}
+vtrim3 trim3_src 0 dc 0
+vtrim2 trim2_src 0 dc 0
+vtrim1 trim1_src 0 dc 0
+vtrim0 trim0_src 0 dc 0
+rtrim4 trim4_src trim4 1k
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
 vcal cal_src 0 dc {cal_level}
 rcal cal_src cal 1k
 vclk clk_src 0 pulse(0 {clk_level} 10n 0.2n 0.2n 9.8n 20n)

@@ -1,22 +1,26 @@
-SEMPER-DRIVE HBT stress through power-up, both enable edges and large signal
-.param nologic=0 frf=5.2e9
+SEMPER-DRIVE HBT stress through power-up, power-down, both enable edges and large signal
+.param frf=5.2e9
+.options method=gear
 .param vsrc='sqrt(8*50*1e-3*pwr(10, -8/10))'
+* CASE
 
 .include ../cells/semper_drive.sp
 
 xdut rf_in out_p out_n v_ctrl en cal trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_out vcc vlogic 0 semper_drive
 
 * SEQUENCE
-* vcc ramps in 1 us with en low, en rises at 1.2 us, a -8 dBm tone (3 dB past the input
-* compression point) starts at 1.25 us at maximum gain, V_CTRL falls to 0.3 V at 1.30 us
-* and en falls at 1.40 us. With nologic=1 the logic rail stays at 0 V throughout.
-vvcc vcc 0 pwl(0 0 1u {vdd})
+* ramp: vcc rises in 1 us with en low and en rises at 1.2 us.
+* settled: the run starts from the DC power-down state at full vcc. en rises at 20 ns, a -8 dBm
+* tone (3 dB past the input compression point) starts at 60 ns at maximum gain, V_CTRL falls to
+* 0.3 V at 110 ns and en falls at 160 ns.
+* no_logic: vcc rises in 1 us with the logic rail at 0 V throughout.
+vvcc vcc 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 vvlogic vlogic 0 dc {vlogic*(1-nologic)}
-ven en_src 0 pwl(0 0 1.2u 0 1.2002u {vlogic*(1-nologic)} 1.4u {vlogic*(1-nologic)} 1.4002u 0)
+ven en_src 0 pwl(0 0 {t_on} 0 {t_on+0.2n} {vlogic*(1-nologic)} {t_off} {vlogic*(1-nologic)} {t_off+0.2n} 0)
 ren en_src en 100
-vctrl ctrl_src 0 pwl(0 2.1 1.30u 2.1 1.32u 0.3)
+vctrl ctrl_src 0 pwl(0 2.1 {t_low} 2.1 {t_low+20n} 0.3)
 rctrl ctrl_src v_ctrl 100
-vs src 0 dc 0 sin(0 {vsrc*(1-nologic)} {frf} 1.25u)
+vs src 0 dc 0 sin(0 {vsrc*tone} {frf} {t_tone})
 rs src rf_in 50
 
 rload out_p out_n 100
@@ -33,8 +37,7 @@ rclk cmp_clk 0 1k
 
 .control
 set num_threads=1
-tran 5p 1.5u 0 50p
-meas tran ivcc_end avg i(vvcc) from=1.45u to=1.5u
+* RUN
 let supply_end_ua = -1e6*ivcc_end
 print supply_end_ua
 * HBT PROBES

@@ -1,4 +1,4 @@
-.subckt balun rf_in outp outn v_bal vb_tail vcc gnd
+.subckt balun rf_in outp outn v_bal vb_tail v_cas en_h en_hb vcc gnd
 
 * INPUT TERMINATION AND COUPLING
 xrterm rf_in gnd gnd rppd w=10u l=1.85u b=0           ; 50 ohm to gnd, 10 um wide for the input current density
@@ -14,15 +14,32 @@ xq2 outn bref e2 gnd npn13G2 Nx=4
 xre1 e1 tail gnd rppd w=10u l=0.8u b=0                  ; degeneration, sets vd/vin near 0 dB into the 40 ohm loads
 xre2 e2 tail gnd rppd w=10u l=0.8u b=0
 
-* TAIL, 16:1 FROM THE BIAS REFERENCE
-xqt1 tail vb_tail gnd gnd npn13G2 Nx=8
-xqt2 tail vb_tail gnd gnd npn13G2 Nx=8
+* TAIL, 4:1 FROM THE BIAS REFERENCE
+* Four emitters at 1 mA each keep the tail's collector capacitance small. With 16 emitters the
+* tail node was an AC ground at 5.2 GHz and the balun's common mode sat only 12 dB under its
+* differential output.
+xqt1 tail vb_tail gnd gnd npn13G2 Nx=2
+xqt2 tail vb_tail gnd gnd npn13G2 Nx=2
+
+* TAIL PARKING
+* In power-down the tail node would drift up to the parked bases less a leakage V_BE and put
+* 1.5 V across the tail devices. It is tied to the parked base line instead, which holds the
+* pair at zero V_BE and the tail at 0.5 vcc.
+xnpark tail en_hb v_bal gnd sg13_hv_nmos w=2u l=0.5u
 
 * LOADS UNDER ONE V_BE
 * A diode carries the common-mode drop so that it holds at the microamp currents of an enable edge.
-xqd vcc vcc cm gnd npn13G2 Nx=8                         ; 0.5 mA an emitter at 4 mA
-xrl1 cm outp gnd rppd w=6u l=0.9u b=0                   ; 40 ohm load
-xrl2 cm outn gnd rppd w=6u l=0.9u b=0
+xqd vcc diode_base cm gnd npn13G2 Nx=8                  ; 0.5 mA an emitter at 4 mA
+xpdiode diode_base en_hb vcc vcc sg13_hv_pmos w=4u l=0.5u  ; closes the diode when enabled
+
+* LOAD PARKING
+* At nanoamps the diode drops only 0.16 V, and the collectors then wait near vcc while the tail
+* pulls the emitters down at enable (1.87 V across the pair). In power-down the diode is opened
+* and cm is held on the parked cascode line, 0.72 vcc, near its working level.
+xpshort diode_base en_h cm vcc sg13_hv_pmos w=2u l=0.5u
+xpcm cm en_h v_cas vcc sg13_hv_pmos w=4u l=0.5u
+xrl1 cm outp gnd rppd w=6u l=0.65u b=0                  ; about 30 ohm, sets S21 at code 16 near the 10 dB trim target
+xrl2 cm outn gnd rppd w=6u l=0.65u b=0
 xcm cm gnd cap_cmim w=20u l=20u                         ; 0.6 pF, holds cm for common-mode residue
 
 cw_in bin gnd 10f                                       ; estimated wire load

@@ -62,8 +62,8 @@ xm_det ip_det sink_gate gnd gnd sg13_hv_nmos w=5u l=1u ; one unit for 10 uA
 xm_cmp ip_cmp sink_gate gnd gnd sg13_hv_nmos w=5u l=1u
 
 * BALUN TAIL REFERENCE
-xm_tail_feed vb_bal mirror_gate vcc vcc sg13_hv_pmos w=83.7u l=0.7u ng=25 ; short L keeps the mirror gate line light, width set for 4.0 mA in the balun
-xq_tail_ref vb_bal vb_bal gnd gnd npn13G2 Nx=1 ; 1/16 of the balun tail
+xm_tail_feed vb_bal mirror_gate vcc vcc sg13_hv_pmos w=334.8u l=0.7u ng=100 ; 1 mA, width set for 4.0 mA in the balun
+xq_tail_ref vb_bal vb_bal gnd gnd npn13G2 Nx=1 ; 1/4 of the balun tail
 
 * CASCODE REFERENCE
 * Each reference is a VBE multiplier under a PTAT step. The multiplier gain and the step were set together so that
@@ -173,18 +173,27 @@ xr_park_lower park_half park_ce gnd rppd w=0.5u l=260u b=0
 xr_park_bottom park_ce gnd gnd rppd w=0.5u l=1040u b=0
 xm_park_cas_p v_cas en_h park_cas vcc sg13_hv_pmos w=2u l=0.5u ; transmission gates pass every tap level
 xm_park_cas_n v_cas en_hb park_cas gnd sg13_hv_nmos w=2u l=0.5u
-xm_park_bal_p v_bal en_h park_bal vcc sg13_hv_pmos w=2u l=0.5u
-xm_park_bal_n v_bal en_hb park_bal gnd sg13_hv_nmos w=2u l=0.5u
+* v_bal parks at half of vcc, because the balun tail is parked on it in power-down and half of
+* vcc keeps both the tail and the pair under 1.4 V.
+xm_park_bal_p v_bal en_h park_half vcc sg13_hv_pmos w=2u l=0.5u
+xm_park_bal_n v_bal en_hb park_half gnd sg13_hv_nmos w=2u l=0.5u
 xm_park_ce_p v_ce en_h park_ce vcc sg13_hv_pmos w=2u l=0.5u
 xm_park_ce_n v_ce en_hb park_ce gnd sg13_hv_nmos w=2u l=0.5u
 
 * PARKING CAPACITORS
 * Each ratio counts the external line load to gnd (v_cas 10 pF, v_ce and v_bal 5 pF), so the lines follow vcc while it ramps.
-xc_cas_up v_cas vcc cap_cmim w=135u l=135u
+* The balun load node is parked on v_cas too, so the up capacitor is 36.8 pF, split at the
+* 75 x 75 um that one MIM device may hold.
+xc_cas_up1 v_cas vcc cap_cmim w=70u l=70u
+xc_cas_up2 v_cas vcc cap_cmim w=70u l=70u
+xc_cas_up3 v_cas vcc cap_cmim w=70u l=70u
+xc_cas_up4 v_cas vcc cap_cmim w=70u l=70u
+xc_cas_up5 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_down v_cas gnd cap_cmim w=15u l=15u
 xc_ce_up v_ce vcc cap_cmim w=72u l=72u
 xc_ce_down v_ce gnd cap_cmim w=61u l=61u
-xc_bal_up v_bal vcc cap_cmim w=83u l=83u
+xc_bal_up1 v_bal vcc cap_cmim w=58.7u l=58.7u
+xc_bal_up2 v_bal vcc cap_cmim w=58.7u l=58.7u
 xc_bal_down v_bal gnd cap_cmim w=15u l=15u
 
 * FAST-START ONE-SHOT

@@ -85,6 +85,34 @@ def hbt_pins(subcircuits, top, instance, nodes):
     return found
 
 
+# CASES
+# Each case sets the sequence's parameters and its transient. The ramps need no RF time step,
+# so only the settled case, which carries the tone, runs at 50 ps.
+CASES = {
+    "ramp": (
+        dict(ramp=1, nologic=0, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u"),
+        "tran 0.1n 1.35u 0 0.5n\nmeas tran ivcc_end avg i(vvcc) from=0.9u to=1.0u",
+    ),
+    "settled": (
+        dict(ramp=0, nologic=0, tone=1, t_on="20n", t_off="160n", t_low="110n", t_tone="60n"),
+        "tran 5p 220n 0 50p\nmeas tran ivcc_end avg i(vvcc) from=205n to=220n",
+    ),
+    "no_logic": (
+        dict(ramp=1, nologic=1, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u"),
+        "tran 0.1n 1.5u 0 1n\nmeas tran ivcc_end avg i(vvcc) from=1.4u to=1.5u",
+    ),
+}
+
+
+def case_template(template, parameters, run):
+    """The stress template with one case's parameters and transient filled in."""
+    for marker in ("* CASE", "* RUN"):
+        if marker not in template:
+            raise NetlistError(f"the stress template has no '{marker}' line")
+    values = " ".join(f"{name}={value}" for name, value in parameters.items())
+    return template.replace("* CASE", f".param {values}").replace("* RUN", run)
+
+
 # DECK
 
 def voltage(node):
@@ -145,8 +173,8 @@ def main():
         if not devices:
             raise NetlistError("the macro holds no HBT")
         runs = []
-        for case in ("sequence", "no_logic"):
-            text = deck(template.replace(".param nologic=0", f".param nologic={int(case == 'no_logic')}"), devices)
+        for case, (parameters, run) in CASES.items():
+            text = deck(case_template(template, parameters, run), devices)
             text = f"{text.splitlines()[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(text.splitlines()[1:])
             output = rfmeas.run_deck(folder, f"stress_{case}", text, 50)
             runs.append((case, worst(output, len(devices)), output))

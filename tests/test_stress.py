@@ -52,3 +52,23 @@ def test_unclosed_or_mismatched_netlist_fails():
         hbt_stress.parse_subcircuits(".subckt a x y\nxq1 x y 0 0 npn13G2\n")
     with pytest.raises(hbt_stress.NetlistError):
         hbt_stress.hbt_pins(netlist(), "top", "xdut", ["rf", "out"])
+
+
+def test_case_template_fills_parameters_and_run():
+    text = hbt_stress.case_template("title\n* CASE\nbody\n* RUN\n", {"ramp": 1, "t_on": "20n"}, "tran 1n 2n")
+    assert ".param ramp=1 t_on=20n" in text and "tran 1n 2n" in text
+    assert "* CASE" not in text and "* RUN" not in text
+
+
+def test_case_template_without_markers_fails():
+    with pytest.raises(hbt_stress.NetlistError):
+        hbt_stress.case_template("title\n* RUN\n", {"ramp": 1}, "tran 1n 2n")
+    with pytest.raises(hbt_stress.NetlistError):
+        hbt_stress.case_template("title\n* CASE\n", {"ramp": 1}, "tran 1n 2n")
+
+
+def test_every_case_sets_every_sequence_parameter():
+    names = {"ramp", "nologic", "tone", "t_on", "t_off", "t_low", "t_tone"}
+    for parameters, run in hbt_stress.CASES.values():
+        assert set(parameters) == names
+        assert run.startswith("tran ") and "ivcc_end" in run
