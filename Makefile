@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/semper_drive.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff ac bench plot
+.PHONY: test unit signoff ac bench plot crossings
 
 # Unit tests of the measurement scripts, then every check of the sign-off configuration.
 test: unit signoff
@@ -29,3 +29,7 @@ plot:
 	  tt build/signoff/semper_drive/spec/ac/tt/ac_sweep.txt \
 	  slow build/signoff/semper_drive/spec/ac/slow/ac_sweep.txt \
 	  fast build/signoff/semper_drive/spec/ac/fast/ac_sweep.txt
+
+# Each block's shortest bench once at the five crossings, outside CI, into doc/crossings.md.
+crossings:
+	python3 scripts/crossings.py 6

@@ -16,6 +16,22 @@ let s21_max_db = db(sqrt(2)*(v(out_p)-v(out_n)))
 let s11_db = db(2*v(rf_in)-1)
 print s21_max_db s11_db
 
+* COMMON-MODE MARGIN, LEAST OF THREE CONTROL VOLTAGES
+setplot const
+let cm_margin_db = 1000
+foreach vc 0.3 1.2 2.1
+  alter vctrl dc = $vc
+  ac lin 1 5.2e9 5.2e9
+  let margin = db(v(out_p)-v(out_n)) - db((v(out_p)+v(out_n))/2)
+  set margin = "$&margin"
+  echo common-mode margin at $vc V: $margin dB
+  setplot const
+  if $margin < cm_margin_db
+    let cm_margin_db = $margin
+  end
+end
+print cm_margin_db
+
 * CONTROL SWEEP, 73 POINTS
 * Counters live in the const plot, because every analysis opens a plot of its own.
 echo vctrl s21 > ac_sweep.txt

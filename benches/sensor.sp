@@ -1,18 +1,30 @@
-SEMPER-DRIVE trim sensor through the whole circuit
+SEMPER-DRIVE trim sensor through the whole circuit, 0.5 dB either side of the trim target
 .include harness.inc
 
-* cal is high throughout and the strobe runs at 50 MHz from the logic rail. The tone steps from
-* -22 dBm to -14 dBm at 100 ns, 4 dB either side of the -18 dBm trim tone, so the output crosses
-* the detector threshold with the pre-trim spread to spare.
-.param alow='sqrt(8*50*1e-3*pwr(10, -22/10))' ahigh='sqrt(8*50*1e-3*pwr(10, -14/10))'
-vs src_low 0 dc 0 sin(0 {alow} {frf})
-vs2 src src_low dc 0 sin(0 {ahigh-alow} {frf} 100n)
+* cal is high throughout and the strobe runs at 50 MHz from the logic rail. An AC run gives S21
+* at code 16, and the tone is then set so that the output sits 0.5 dB under the -8 dBm target up
+* to 100 ns and 0.5 dB over it after.
+vs src_low 0 dc 0 ac 1 sin(0 0 {frf})
+vs2 src src_low dc 0 sin(0 0 {frf} 100n)
 ven en_src 0 dc {vlogic}
 ren en_src en 1k
 .param cal_level={vlogic} clk_level={vlogic}
 
 .control
 set num_threads=1
+ac lin 1 5.2e9 5.2e9
+let s21_db = db(sqrt(2)*(v(out_p)-v(out_n)))
+print s21_db
+
+* TONE LEVELS
+let amp_low = sqrt(8*50*1e-3*10^((-8.5 - s21_db)/10))
+let amp_high = sqrt(8*50*1e-3*10^((-7.5 - s21_db)/10))
+let amp_step = amp_high - amp_low
+set amp_low = "$&amp_low"
+set amp_step = "$&amp_step"
+alter @vs[sin] = [ 0 $amp_low 5.2e9 ]
+alter @vs2[sin] = [ 0 $amp_step 5.2e9 100n ]
+
 tran 2p 200n 0 10p
 meas tran cmp_low_v avg v(cmp_out) from=75n to=90n
 meas tran cmp_high_v avg v(cmp_out) from=175n to=190n
