@@ -4,7 +4,7 @@
 * ip_det flows through xrtop and xrth, so the replica bases sit I_PTAT*R_th above the detector
 * bases. The decoupling goes to vcc so the bases follow the rail.
 xrtop vcc vbr gnd rppd w=0.5u l=16u b=0                 ; keeps VCE near 0.8 V
-xrth vbr vbs gnd rppd w=0.5u l=9.8u b=0                 ; threshold, trimmed for a crossing at 100.6 mV
+xrth vbr vbs gnd rppd w=0.5u l=7.5u b=0                 ; threshold, set for a crossing at 89.9 mV a side, half a trim step over -8 dBm
 xpip ip_det cal_hb vbs vcc sg13_hv_pmos w=2u l=0.45u ng=1
 xcbr vbr vcc cap_cmim w=10u l=10u
 xcbs vbs vcc cap_cmim w=10u l=10u
