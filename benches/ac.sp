@@ -1,6 +1,5 @@
 SEMPER-DRIVE small-signal gain against V_CTRL at 5.2 GHz
 .include harness.inc
-.options klu
 
 vs src 0 dc 0 ac 1
 ven en_src 0 dc {vlogic}

@@ -1,6 +1,5 @@
 SEMPER-DRIVE trim reach, maximum gain at codes 0 and 31
 .include harness.inc
-.options klu
 
 vs src 0 dc 0 ac 1
 ven en_src 0 dc {vlogic}
