@@ -24,16 +24,19 @@ LOOPS = (
     ("balun", "bias", "bal_feedback", "xm_bal_sense"),
 )
 
-# The clamp is where the exponential pair's bases meet (e = 1), found by a short DC sweep.
+# The clamp is where the exponential pair's bases meet (e = 1), found by a short DC sweep. The
+# loops are taken 10 mV below it: at the knee itself xqb enters saturation and the operating point
+# did not converge at the fast corner, -40 C, code 0.
 KNEE = ("gain_ctrl", "base_a", "base_b")
 KNEE_SEARCH = (0.74, 0.82, 0.005)  # fractions of vdd
+KNEE_STEP = -0.01
 
 ENDS = (0.3, 2.1)
 CODES = (0, 16, 31)
 MU_CODE = 16
 LOOP_SWEEP = "dec 20 1e4 1e11"
 MU_SWEEP = "dec 20 0.1e9 20e9"
-DECK_MINUTES = 15
+DECK_MINUTES = 6
 
 
 class StabError(Exception):
@@ -247,6 +250,7 @@ def main():
             "wrdata knee.txt vctrl knee"]), DECK_MINUTES)
         knee = knee_from_file(os.path.join(folder, "knee.txt"))
         print(f"knee_v = {knee:.4f}")
+        knee += KNEE_STEP
 
         margins, mus = {}, {}
         for control in (ENDS[0], knee, ENDS[1]):
