@@ -128,7 +128,7 @@ xm_cas_load cas_drive cas_mirror vcc vcc sg13_hv_pmos w=10u l=1u
 xr_cas_zero cas_drive cas_zero gnd rppd w=1u l=77u b=0 ; 20 kohm
 xm_cas_zero_p cas_zero en_hb cas_comp vcc sg13_hv_pmos w=2u l=0.5u
 xm_cas_zero_n cas_zero en_h cas_comp gnd sg13_hv_nmos w=2u l=0.5u
-xc_cas_comp cas_comp vcc cap_cmim w=26u l=26u ; 1 pF
+xc_cas_comp cas_comp vcc cap_cmim w=45u l=45u ; 3 pF, the zero near 2.6 MHz keeps 64 degrees at fast and -40 C
 xm_cas_pass v_cas cas_drive vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ; sized to slew the line caps at enable
 xr_cas_top v_cas cas_feedback gnd rppd w=1u l=69u b=0 ; gain 1.6 at about 40 uA
 xr_cas_bottom cas_feedback cas_foot gnd rppd w=1u l=115u b=0
