@@ -7,8 +7,10 @@ xpcopy1 nref ip_dac vcc vcc sg13_hv_pmos w=20u l=1u ng=2       ; 1:1, 50 uA into
 xpcopy2 nref ip_dac vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 
 * CODE MIRROR
-xnref nref nref gnd gnd sg13_hv_nmos w=26u l=2u ng=26           ; 26 fingers of 1 um, 1.9 uA each
-xnfix bfix nref gnd gnd sg13_hv_nmos w=36.4u l=2u ng=36         ; 36.4 fingers for the 0.70 offset
+* I_T scales by (20 + code)/36, 0.56 to 1.42, so codes 0 and 31 bracket the slow and fast
+* processes at 27 C with the trim target between them.
+xnref nref nref gnd gnd sg13_hv_nmos w=18u l=2u ng=18           ; 18 fingers of 1 um, 2.8 uA each
+xnfix bfix nref gnd gnd sg13_hv_nmos w=20u l=2u ng=20           ; 20 fingers for the offset
 xnb4 b4 nref gnd gnd sg13_hv_nmos w=16u l=2u ng=16
 xnb3 b3 nref gnd gnd sg13_hv_nmos w=8u l=2u ng=8
 xnb2 b2 nref gnd gnd sg13_hv_nmos w=4u l=2u ng=4
