@@ -1,8 +1,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/semper_drive.toml
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := main_amp canceller
 
-.PHONY: test unit signoff ac bench plot
+.PHONY: test unit signoff ac bench plot layout layout-png
 
 # Unit tests of the measurement scripts, then every check of the sign-off configuration.
 test: unit signoff
@@ -29,3 +32,17 @@ plot:
 	  tt build/signoff/semper_drive/spec/ac/tt/ac_sweep.txt \
 	  slow build/signoff/semper_drive/spec/ac/slow/ac_sweep.txt \
 	  fast build/signoff/semper_drive/spec/ac/fast/ac_sweep.txt
+
+# Drawn cells: the KLayout PCells first, then each cell's Magic script, then EXTBlock over rppd.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/devices.done: layout/pcells.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/pcells.py devices build/layout
+	touch $@
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/devices.done
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/pcells.py extblock $@

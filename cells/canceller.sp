@@ -42,7 +42,4 @@ xmt18 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
 xmt19 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
 xmt20 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
 
-cw_bp bp gnd 15f                                        ; estimated wire load
-cw_bn bn gnd 15f                                        ; estimated wire load
-cw_ec ec gnd 15f                                        ; estimated wire load
 .ends canceller

@@ -59,11 +59,4 @@ xmt18 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
 xmt19 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
 xmt20 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
 
-cw_bp bp gnd 15f                                        ; estimated wire load
-cw_bn bn gnd 15f                                        ; estimated wire load
-cw_xp xp gnd 20f                                        ; estimated wire load
-cw_xn xn gnd 20f                                        ; estimated wire load
-cw_outp outp gnd 25f                                    ; estimated wire load
-cw_outn outn gnd 25f                                    ; estimated wire load
-cw_em em gnd 15f                                        ; estimated wire load
 .ends main_amp
