@@ -67,7 +67,7 @@ set tail_y -10.0
 set track_a {3.0 7.6}             ;# collector tracks between the rows
 set track_b {8.2 12.8}
 set bus_p {-5.0 -2.4}             ;# base buses over the pair row
-set bus_n {-1.8 0.35}
+set bus_n {-2.1 -0.75}
 set em_bus {-9.7 -5.6}            ;# over the upper half of the tail row
 set gnd_bus {-21.0 -15.6}
 set vce_bus {-20.0 -18.0}
@@ -94,8 +94,9 @@ proc npn_terminals {x y} {
 }
 
 # CE PAIR ROW
-# Emitter plates run down on Metal3 to the tail bus, base straps on Metal3 to the base buses on
-# Metal4, and collector plates up on Metal3 to the track of their side.
+# Each emitter plate narrows to a 4 um Metal3 strap down to the tail bus, so the base buses on
+# Metal4 cross little of the emitter node. Base straps on Metal3 reach the base buses, and the
+# collector plates rise on Metal3 to the track of their side.
 proc ce_row {collector_top tracks} {
     set y 0.0
     foreach side $::order i {0 1 2 3 4 5 6 7} {
@@ -103,7 +104,8 @@ proc ce_row {collector_top tracks} {
         place_gds npn13G2_nx8 $x $y
         npn_terminals $x $y
 
-        rect metal3 [expr {$x - 0.925}] [expr {[lindex $::em_bus 0] + 0.2}] [expr {$x + 13.875}] [expr {$y + 0.40}]
+        rect metal3 [expr {$x - 0.925}] [expr {$y - 0.71}] [expr {$x + 13.875}] [expr {$y + 0.40}]
+        rect metal3 [expr {$x + 4.475}] [expr {[lindex $::em_bus 0] + 0.2}] [expr {$x + 8.475}] [expr {$y + 0.40}]
 
         if {$side eq "A"} { set bus $::bus_p } else { set bus $::bus_n }
         set low [expr {min([lindex $bus 0], $y - 2.40)}]
@@ -134,8 +136,8 @@ proc input_network {} {
     rect metal5 -121.0 -5.0 -112.0 -1.0
     cut 4 5 -118.0 -4.9 -113.0 -2.5
     place_gds cmim_58u0 121.4 -1.0
-    rect metal5 112.0 -1.8 121.0 0.35
-    cut 4 5 113.0 -1.7 118.0 0.25
+    rect metal5 112.0 -2.1 121.0 -0.75
+    cut 4 5 113.0 -2.0 118.0 -0.85
     pin inp metal6 -150.4 28.0
     pin inn metal6 150.4 28.0
 

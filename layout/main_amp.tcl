@@ -17,8 +17,8 @@ pin xn metal4 -84.0 10.5
 # Each cascode stands over the CE device whose collector plate is its emitter plate. The bases
 # share one Metal2 bar, and the collectors rise to the output bus of their side.
 set cascode_y 16.0
-set out_n {18.5 24.5}
-set out_p {25.1 31.1}
+set out_n {18.5 23.5}
+set out_p {24.7 29.7}
 foreach side $order i {0 1 2 3 4 5 6 7} {
     set x [column_x $i]
     place_gds npn13G2_nx8 $x $cascode_y
@@ -32,8 +32,8 @@ pin v_cas metal2 0.0 [expr {$cascode_y - 1.73}]
 foreach bus [list $out_n $out_p] {
     rect metal4 -86.0 [lindex $bus 0] 86.0 [lindex $bus 1]
 }
-pin outn metal4 0.0 21.5
-pin outp metal4 0.0 28.1
+pin outn metal4 0.0 21.0
+pin outp metal4 0.0 27.2
 
 # LOADS
 # rln and rlp mirror each other about the axis. Each bottom head drops on Metal5 to its bus,
