@@ -46,3 +46,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/devices.done
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/pcells.py extblock $@
+
+# Pictures of the drawn cells for the documents.
+layout-png: layout
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/render_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
