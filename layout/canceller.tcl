@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] common.tcl]
 # CE PAIR, TAILS AND INPUTS
 # The row and its tracks are the main pair's, so the two pairs see the same parasitics. The
 # device driven from inp (A) collects on the lower track, as in main_amp.
-ce_row 12.70 [dict create A $track_a B $track_b]
+ce_row [expr {[lindex $track_b 1] - 0.1}] [dict create A $track_a B $track_b]
 input_network
 tail_row
 

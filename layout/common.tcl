@@ -64,11 +64,11 @@ set pitch 21.0                    ;# npn13G2 Nx=8 cells, 19.65 um wide
 set order {A B B A A B B A}
 set tail_pitch 19.3               ;# thick-oxide markers 0.88 um apart
 set tail_y -10.0
-set track_a {3.0 7.6}             ;# collector tracks between the rows
-set track_b {8.2 12.8}
-set bus_p {-5.0 -2.4}             ;# base buses over the pair row
+set track_a {3.0 7.0}             ;# collector tracks between the rows
+set track_b {8.4 12.4}
+set bus_p {-5.0 -3.2}             ;# base buses over the pair row
 set bus_n {-2.1 -0.75}
-set em_bus {-9.7 -5.6}            ;# over the upper half of the tail row
+set em_bus {-9.7 -6.3}            ;# over the upper half of the tail row
 set gnd_bus {-21.0 -15.6}
 set vce_bus {-20.0 -18.0}
 set cell_edge 194.0
@@ -134,7 +134,7 @@ proc ce_row {collector_top tracks} {
 proc input_network {} {
     place_gds cmim_58u0 -179.4 -1.0
     rect metal5 -121.0 -5.0 -112.0 -1.0
-    cut 4 5 -118.0 -4.9 -113.0 -2.5
+    cut 4 5 -118.0 -4.9 -113.0 -3.3
     place_gds cmim_58u0 121.4 -1.0
     rect metal5 112.0 -2.1 121.0 -0.75
     cut 4 5 113.0 -2.0 118.0 -0.85
@@ -171,7 +171,7 @@ proc tail_row {} {
             if {$strip % 2 == 0} {
                 cut 1 4 [expr {$xs - 0.13}] [expr {$y - 4.1}] [expr {$xs + 0.13}] [expr {$y - 0.5}]
             } else {
-                cut 1 4 [expr {$xs - 0.13}] [expr {$y + 0.5}] [expr {$xs + 0.13}] [expr {$y + 4.1}]
+                cut 1 4 [expr {$xs - 0.13}] [expr {$y + 0.5}] [expr {$xs + 0.13}] [expr {$y + 3.6}]
             }
         }
     }
@@ -187,8 +187,8 @@ proc tail_row {} {
     set edge [expr {10 * $::tail_pitch + 0.4}]
     lassign $::em_bus low high
     rect metal4 [expr {-$edge}] $low $edge $high
-    rect metal3 [expr {-$edge}] [expr {$y + 0.44}] $edge [expr {$y + 4.16}]
-    cut 3 4 [expr {-$edge + 0.2}] [expr {$y + 0.5}] [expr {$edge - 0.2}] [expr {$y + 4.1}]
+    rect metal3 [expr {-$edge}] [expr {$y + 0.44}] $edge [expr {$y + 3.66}]
+    cut 3 4 [expr {-$edge + 0.2}] [expr {$y + 0.5}] [expr {$edge - 0.2}] [expr {$y + 3.6}]
     rect metal4 [expr {-$edge}] [expr {$y - 4.4}] $edge [expr {$y - 0.3}]
     rect metal3 [expr {-$edge}] [expr {$y - 4.16}] $edge [expr {$y - 0.44}]
     cut 3 4 [expr {-$edge + 0.2}] [expr {$y - 4.1}] [expr {$edge - 0.2}] [expr {$y - 0.5}]

@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] common.tcl]
 ce_row 16.40 [dict create A $track_a B $track_b]
 input_network
 tail_row
-pin xp metal4 -84.0 5.3
-pin xn metal4 -84.0 10.5
+pin xp metal4 -84.0 [expr {([lindex $track_a 0] + [lindex $track_a 1]) / 2.0}]
+pin xn metal4 -84.0 [expr {([lindex $track_b 0] + [lindex $track_b 1]) / 2.0}]
 
 # CB CASCODE
 # Each cascode stands over the CE device whose collector plate is its emitter plate. The bases
