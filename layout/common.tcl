@@ -1,6 +1,3 @@
-# Drawing steps shared by main_amp and canceller. Coordinates are in um, with the pair row's
-# emitters on y = 0 and its symmetry axis on x = 0.
-
 # DRAWING
 set cuts {}
 
@@ -60,12 +57,13 @@ proc centre {instance x y} {
 }
 
 # FLOOR PLAN
+# In um, with the pair row's emitters on y = 0 and the symmetry axis on x = 0.
 set pitch 21.0                    ;# npn13G2 Nx=8 cells, 19.65 um wide
 set order {A B B A A B B A}
 set tail_pitch 19.3               ;# thick-oxide markers 0.88 um apart
 set tail_y -10.0
-set track_a {3.0 7.0}             ;# collector tracks between the rows
-set track_b {8.4 12.4}
+set track_a {3.0 8.0}             ;# collector tracks between the rows
+set track_b {9.0 14.0}
 set bus_p {-5.0 -3.2}             ;# base buses over the pair row
 set bus_n {-2.1 -0.75}
 set em_bus {-9.7 -6.3}            ;# over the upper half of the tail row
@@ -177,8 +175,8 @@ proc tail_row {} {
     }
     for {set j -10} {$j <= 10} {incr j} {
         set xg [expr {$j * $::tail_pitch}]
-        rect metal2 [expr {$xg - 0.3}] [expr {[lindex $::gnd_bus 1] - 0.4}] [expr {$xg + 0.3}] [expr {$y - 0.5}]
-        cut 2 4 [expr {$xg - 0.24}] [expr {$y - 4.1}] [expr {$xg + 0.24}] [expr {$y - 0.5}]
+        rect metal2 [expr {$xg - 0.8}] [expr {[lindex $::gnd_bus 1] - 0.4}] [expr {$xg + 0.8}] [expr {$y - 0.5}]
+        cut 2 4 [expr {$xg - 0.74}] [expr {$y - 4.1}] [expr {$xg + 0.74}] [expr {$y - 0.5}]
     }
 
     rect metal2 [expr {-$edge}] [expr {$y + 4.74}] $edge [expr {$y + 5.03}]

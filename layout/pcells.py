@@ -1,5 +1,3 @@
-"""KLayout PCells that Magic's generators cannot draw clean, and the EXTBlock that Magic leaves off rppd."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Picture of a drawn cell, run as klayout -zz -r layout/render_png.py -rd gds=IN -rd png=OUT."""
-
 import os
 
 import pya
@@ -7,7 +5,7 @@ import pya
 WIDTH = 1200
 
 view = pya.LayoutView()
-view.load_layout(gds, False)  # noqa: F821 (set by -rd)
+view.load_layout(gds, False)  # noqa: F821, gds and png come from klayout -rd
 view.max_hier()
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
 view.set_config("background-color", "#ffffff")
