@@ -1,17 +1,23 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/semper_drive.toml
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := main_amp canceller
 
-.PHONY: test unit signoff ac bench plot crossings
+.PHONY: test unit signoff ac bench plot crossings layout layout-png
 
-# Unit tests of the measurement scripts, then every check of the sign-off configuration.
-test: unit signoff
+# Unit tests of the measurement scripts, the drawn cells, then every sign-off configuration.
+test: unit layout signoff
 
 unit:
 	python3 -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # The main bench at one corner, then its gain against V_CTRL.
 ac:
@@ -33,3 +39,23 @@ plot:
 # Each block's shortest bench once at the five crossings, outside CI, into doc/crossings.md.
 crossings:
 	python3 scripts/crossings.py 6
+
+# Drawn cells: the KLayout PCells first, then each cell's Magic script, then EXTBlock over rppd.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/devices.done: layout/pcells.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/pcells.py devices build/layout
+	touch $@
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl build/layout/devices.done
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/pcells.py extblock $@
+
+# Pictures of the drawn cells for the documents.
+layout-png: layout
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/render_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
