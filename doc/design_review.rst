@@ -176,3 +176,140 @@ design notes). The change was reviewed against the specification and the plan al
      - low
      - None. The loss is common to both tails, so the gain law holds.
      - p1db bench at the slow corner and 85 C (op1db row).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review reads it, and each suspect case was simulated
+on the whole macro in the bench surroundings. Each repair below names the run that shows it. All
+runs are on the schematic unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - In power-down nothing held the balun tail node. From the DC power-down state at the fast
+       corner it sat at 1.53 V, and the stress bench enabled 0.2 us after its supply ramp,
+       before the node drifted.
+     - high
+     - The tail is tied to v_bal, which parks at 0.5 vcc, so the pair sits at zero V_BE. The
+       load diode is opened and its node held on the parked v_cas line, because at nanoamps it
+       left the collectors at 2.46 V for the enable edge. A stress case starts from the settled
+       DC power-down state.
+     - stress bench, cases ramp, settled and no_logic (vce_max row). Fast corner: 1.39, 1.49
+       and 1.42 V.
+   * - 8
+     - The cascode, CE-base and balun-base line regulators had no stability row. The cascode
+       line had 44.1 degrees at ff, 2.625 V, -40 C by double injection.
+     - high
+     - Every loop is measured. The cascode regulator's zero capacitor is 3 pF, which gives 64.5
+       degrees there.
+     - stab bench, loop_stability row and the project row loop_stability_fast_cold.
+   * - 9
+     - The reference-loop margin was read through an ideal DC closure, 66.4 degrees at slow
+       against 53.0 by double injection.
+     - medium
+     - Double injection at a gate with every device in place, at 0.3 V, 10 mV under the knee
+       and 2.1 V, at codes 0, 16 and 31.
+     - stab bench, and a unit test on a two-pole loop with a known 45.06 degree margin.
+   * - 10
+     - The output common mode at 0.3 V stood 0.7 dB over the differential output at tt, because
+       the balun's common mode was only 12 dB under its differential output and the MOS tails
+       pass it in full.
+     - medium
+     - A four-emitter balun tail, 30 dB of balun balance.
+     - ac bench, project row cm_margin (15.7 dB at the fast corner). The stab bench takes mu
+       with the output common mode ended in 25 ohm and left on 0.2 pF.
+   * - 11
+     - The 9.6 pF cascode-base MIM exceeded the 75 x 75 um that one MIM may hold.
+     - medium
+     - Two 56.6 x 56.6 um devices in the schematic and the layout. The larger parking
+       capacitors in bias are split the same way.
+     - drc of main_amp (signoff/main_amp.toml).
+   * - 12
+     - The detector threshold sat at 100.6 mV a side, 1 dB over the -8 dBm target, and the
+       sensor rows at 4 dB could not see it.
+     - high
+     - xrth from 9.8 to 7.5 um, for a crossing at 89.9 mV a side.
+     - sensor bench, which sets the tone from its own AC run 0.5 dB either side of the target
+       (sensor_below and sensor_above rows).
+   * - 13
+     - The canceller fault patched cells/canceller.sp, which the drawn canceller's extraction
+       no longer reads.
+     - high
+     - The same slip is planted in the top level (xcanc with xp and xn swapped).
+     - faults check, gcr row.
+   * - 14
+     - Codes 0 and 31 could not bracket the 10.0 dB target: at 27 C the fast part pinned at code
+       0 and the slow part at 2.375 V reached only 9.5 dB at code 31.
+     - high
+     - The DAC scales I_T by (20 + code)/36 and the balun loads stay at 40 ohm.
+     - reach bench, project rows reach_low and reach_high at every corner at 27 C and both
+       supplies (least 0.80 and 0.89 dB).
+
+Review of the second-release changes
+------------------------------------
+
+The changes to the plan (trim DAC law, gain centre, four-emitter balun tail, parking of the
+balun, v_cas and v_bal) went to one reviewer who had no part in them, with the specification, the
+plan and a description of the changes and their simulated figures. The reviewer worked each case
+by hand and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With code 16 about 1.3 dB over the target, trimmed parts land at codes 4 to 10, where the
+       step is up to 0.32 dB and the pairs at the -8 dBm trim level are 0.4 to 0.5 dB
+       compressed at the fast corner. By hand the trim error reaches 1.16 dB at fast and
+       2.625 V.
+     - high
+     - Open. Trimming a stage that does not compress (balun gain) with I_T held, or a trim
+       budget redone at the landing codes, is the suggested fix.
+     - Open: model bench, trim_model row at fast and both supplies, listed in
+       ``signoff/pending``.
+   * - 16
+     - At disable, the balun load switches may close while the balun tail still runs, so the
+       balun draws from v_cas and the cascode sees about 1.5 to 1.57 V by hand. The settled
+       stress case measures 1.49 V at the fast corner.
+     - high
+     - Open. Close the load switches only after the balun tail is off, and park v_cas before
+       the main tail collapses.
+     - stress bench, settled case (vce_max row). Listed in ``signoff/pending``.
+   * - 17
+     - v_bal parked at 0.5 vcc is 0.42 V under its working level at ss, 2.375 V, -40 C, which
+       can add about 18 ns to the wake-up.
+     - medium
+     - Open. A V_BE-tracking park level or about 0.58 vcc.
+     - wake bench at the slow corner (wake row).
+   * - 18
+     - The larger v_cas capacitor needs more slew current at enable to keep the 30 ns line
+       budget at the slow corner.
+     - low
+     - Open. More slew during the fast-start pulse.
+     - wake bench at the slow corner.
+   * - 19
+     - After a supply ramp v_ce stays near 0.62 vcc for several microseconds, and no wake case
+       starts from that state.
+     - low
+     - Open. A wake case enabled 1 us after a ramp, and v_ce parking capacitors that divide
+       the ramp to 0.40 vcc.
+     - Listed in ``signoff/pending``.
+   * - 20
+     - The reach rows are held at the aligned corners only, and a mixed crossing can move the
+       gain by about 0.4 dB.
+     - medium
+     - The reach bench belongs in the crossings run.
+     - Open: ``make crossings``, not run yet.

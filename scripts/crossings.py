@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCHES = ["gcr", "ac", "wake", "stress", "supply", "startup", "sensor", "stab"]
+BENCHES = ["gcr", "ac", "reach", "wake", "stress", "supply", "startup", "sensor", "stab"]
 
 # CROSSINGS
 # Process, supply and temperature outside the three CI corners, and passives against transistors.

@@ -140,3 +140,60 @@ unless a bench is named.
 - ngspice went on after a dropped card or a missing vector with only a warning, so a command bench
   could have read a half-run deck. run_deck now fails on those warnings too, and a unit test
   feeds it a broken deck.
+
+## Second release: balun, parking and trim reach
+
+- At V_CTRL = 0.3 V the output common mode stood 0.7 dB over the differential output at tt
+  (block deck of the whole macro at 5.2 GHz). The main and canceller pairs pass their bases'
+  common mode to the output in full, because their MOS tails are an AC ground at 5.2 GHz, and the
+  balun put out its common mode only 12 dB under its differential output. The balun tail's 16
+  emitters were most of that: with four emitters at 1 mA each (fed 4:1 from a 1 mA reference) the
+  balun's balance rose to 30 dB and cm_margin_db to 17.7 dB at tt and 15.7 dB at the fast corner
+  (ac bench). A 50 ohm resistor in series with the tail gave only 4 dB.
+- Tying the balun tail node to the parked v_ce line (0.4 vcc) in power-down forward-biased the
+  balun pair from its bases at 0.65 vcc, and the pair's current pulled the whole parking string
+  up (v_ce at 1.38 V instead of 1.05 V, fast corner, DC power-down). The tail is now tied to v_bal,
+  and v_bal parks at 0.5 vcc, so the pair sits at zero V_BE.
+- From the settled power-down state the balun collectors waited at 2.46 V, because the load diode
+  drops only 0.16 V at nanoamps, while the tail pulled the emitters to 0.59 V at enable: 1.87 V
+  across the balun pair at the fast corner (stress bench, settled case). The diode's base is now
+  switched, and in power-down the load node is held on the parked v_cas line.
+- With the load node on v_cas, v_cas followed a 1 us supply ramp at 0.68 vcc instead of 0.72, and
+  the main cascode saw 1.52 V at the next enable. The capacitor from v_cas to vcc grew from 27 pF
+  to 36.8 pF (five MIMs, each within the 75 x 75 um limit), which gave 1.39 V.
+- v_ce still follows a supply ramp at about 0.62 vcc rather than 0.40 vcc, because the 5 pF
+  couplings from the balun outputs pull it up, and it reaches 0.40 vcc only after several
+  microseconds. No HBT exceeds its limit from that state. It is not mended yet.
+- The stress bench's ramp case raised en at 1.2 us, before the balun tail node had drifted, so it
+  could not see the power-down state. The bench now has a case from the DC power-down operating
+  point, and the two ramps run at a 0.5 to 1 ns step without the tone, which cut its cost from
+  about 7 to 2 CPU-minutes a corner. The stress decks use method=gear, because the enable edge
+  from the ramp stopped with 'timestep too small' in the PTAT core.
+- KLU cut the cost of each AC point by about 40 %, but lost the operating point in 6 of 30
+  mismatch samples of the gcr bench at tt, and at the top of the ac sweep at the fast corner. Every
+  AC bench uses the default solver again.
+- The trim DAC could not bracket the target: at 27 C the slow process sits 1.6 dB under tt at
+  code 16, and at 2.375 V its gain rises little above code 16, because the pairs run out of
+  headroom. Code 31 reached only 9.5 dB there (reach bench). The DAC now scales I_T by
+  (20 + code)/36 and the balun loads stay at 40 ohm, which leaves 0.80 dB (fast, 2.625 V, code 0)
+  and 0.89 dB (slow, 2.375 V, code 31) beyond the 0.5 dB that the reach rows ask. S21 at code 16
+  is therefore about 1.3 dB over the target at tt, and the search takes it down.
+- The detector threshold was set for 100.6 mV a side, 1 dB over the -8 dBm target. In a
+  transient of the whole macro at tt, det - ref moved 0.37 mV per mV of output amplitude and read
+  -11.9 mV at 89.9 mV a side, so xrth went from 9.8 um to 7.5 um (10 uA through 520 ohm/um). The
+  sensor bench then gave cmp_out low at 0.5 dB under the target and high at 0.5 dB over it (tt).
+
+## Second release: loop stability
+
+- The reference-loop margin was read by replacing xrloop with an ideal DC closure, which dropped
+  the pole of xrloop with the xmf gate: 66.4 degrees at slow against 53.0 by double injection.
+  Every loop is now cut at a gate by a 0 V source and a current source, with every device in
+  place, and the loop gain comes from both injections.
+- Voltage injection alone at the xmf gate read 84.8 degrees against 65.5 (tt, 0.3 V, code 0),
+  because the follower's gate-source capacitance makes that point two-way.
+- The loop decks lost their operating point with KLU at fast (2.1 V, code 0) and slow_hot
+  (0.3 V, code 0). Exactly at the knee, where xqb saturates by design, no method converged (fast,
+  -40 C, code 0), so the clamp case is taken 10 mV below the knee found by a DC sweep.
+- The cascode line regulator's 20 kohm, 1 pF zero sat on its 8 to 9 MHz crossover and gave 44.1
+  degrees at fast and -40 C. At 3 pF the zero moves to 2.6 MHz while the crossover stays, which
+  gives 64.5 degrees there and 67.7 at tt. Its enable settling to 1 % fell from 77 ns to 32 ns.
