@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/semper_drive.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff ac bench plot
+.PHONY: test unit signoff ac bench plot plot-wake
 
 # Unit tests of the measurement scripts, then every check of the sign-off configuration.
 test: unit signoff
@@ -29,3 +29,8 @@ plot:
 	  tt build/signoff/semper_drive/spec/ac/tt/ac_sweep.txt \
 	  slow build/signoff/semper_drive/spec/ac/slow/ac_sweep.txt \
 	  fast build/signoff/semper_drive/spec/ac/fast/ac_sweep.txt
+
+# Output envelope after en at each V_CTRL, from the last wake run at typical.
+plot-wake:
+	python3 scripts/plot_wake.py doc/wake_envelope.png build/signoff/semper_drive.sim.wake/spec/wake/tt 10e-9 \
+	  "Wake-up from power-down at typical, schematic"

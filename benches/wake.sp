@@ -1,9 +1,9 @@
 SEMPER-DRIVE wake-up from power-down at three control voltages
 .include harness.inc
-.param prf_dbm=-18 en_at=20n
+.param prf_dbm=-18
 
 vs src 0 dc 0 sin(0 {vsrc} {frf})
-ven en_src 0 pwl(0 0 {en_at} 0 '20n+0.2n' {vlogic})
+ven en_src 0 pwl(0 0 10n 0 10.2n {vlogic})
 ren en_src en 100
 
 .control
@@ -11,20 +11,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The wake run lasts 280 ns after en, so that a slow corner still gives a figure.
-* For each V_CTRL a settled run with en high throughout gives the final amplitude, then the
-* wake run starts from power-down. The slowest tail settles at low gain, where the output is
-* the small difference of two large currents.
+* The settled run starts from the operating point with en high and gives the final amplitude
+* from its last 20 cycles, 2 ns after the tone starts. The wake run ends 180 ns after en, which
+* leaves the last time outside the band in view while a corner settles within 100 ns. A run
+* that is still outside at its end fails the measure. The 10 ps step is what the 5.2 GHz
+* envelope needs.
 let logic = @vvlogic[dc]
 set logic = "$&logic"
+save v(out_p) v(out_n)
 foreach vc 0.3 1.2 2.1
   alter vctrl dc = $vc
   alter @ven[pwl] = [ 0 $logic 1n $logic ]
-  tran 2p 30n 0 10p
+  tran 2p 6n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_ref_$vc vd
-  alter @ven[pwl] = [ 0 0 20n 0 20.2n $logic ]
-  tran 2p 300n 0 10p
+  alter @ven[pwl] = [ 0 0 10n 0 10.2n $logic ]
+  tran 2p 190n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_run_$vc vd
 end

@@ -197,14 +197,24 @@ def command_tone(arguments):
     print(f"{name} = {20 * math.log10(math.sqrt(2) * amplitude / float(source)):.4f}")
 
 
+def overshoot_db(values, final):
+    """The largest excess in dB of values over final; 0 if they never pass it."""
+    values = np.asarray(values, float)
+    if final <= 0 or len(values) == 0 or np.any(values < 0):
+        raise MeasureError("an overshoot needs amplitudes and a positive final amplitude")
+    peak = float(values.max())
+    return max(0.0, 20 * math.log10(peak / final)) if peak > 0 else 0.0
+
+
 def command_wake(arguments):
     """wake FREQ EDGE REF RUN [REF RUN ...]: REF is a settled run with en high throughout, RUN starts in
-    power-down with en rising at EDGE; both hold time and vd. Prints each wake time and the worst."""
+    power-down with en rising at EDGE; both hold time and vd. Prints each wake time and overshoot, then
+    the worst of each."""
     frequency, edge, *paths = arguments
     frequency, edge = float(frequency), float(edge)
     if not paths or len(paths) % 2:
         raise MeasureError("wake needs pairs of a settled run and a wake run")
-    worst = None
+    worst_wake, worst_overshoot = None, None
     for reference, run in zip(paths[0::2], paths[1::2]):
         settled = read_table(reference, ["time", "vd"])
         stop = float(settled["time"][-1])
@@ -213,9 +223,14 @@ def command_wake(arguments):
         ends, amplitudes = envelope(table["time"], table["vd"], frequency, edge, float(table["time"][-1]))
         last = last_outside(ends, amplitudes, final, 0.5)
         wake = 0.0 if last is None else last - edge
-        print(f"{run.rsplit('/', 1)[-1].replace('.', 'p')}_ns = {wake * 1e9:.3f}")
-        worst = wake if worst is None else max(worst, wake)
-    print(f"wake_ns = {worst * 1e9:.3f}")
+        excess = overshoot_db(amplitudes, final)
+        name = run.rsplit("/", 1)[-1].replace(".", "p")
+        print(f"{name}_ns = {wake * 1e9:.3f}")
+        print(f"{name}_overshoot_db = {excess:.3f}")
+        worst_wake = wake if worst_wake is None else max(worst_wake, wake)
+        worst_overshoot = excess if worst_overshoot is None else max(worst_overshoot, excess)
+    print(f"wake_ns = {worst_wake * 1e9:.3f}")
+    print(f"overshoot_db = {worst_overshoot:.3f}")
 
 
 def command_fit(arguments):

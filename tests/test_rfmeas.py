@@ -77,8 +77,8 @@ def test_wake_command_takes_the_worst_in_either_order(tmp_path, capsys):
     for order in ([quick, slow], [slow, quick]):
         pairs = [str(path) for run in order for path in (settled, run)]
         rfmeas.command_wake([str(F), "10e-9", *pairs])
-        lines = capsys.readouterr().out.strip().split("\n")
-        worst = float(lines[-1].split("=")[1])
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        worst = float(figures["wake_ns"])
         # The slow ramp reaches 0.944 of its final amplitude 28.3 ns after the edge.
         assert worst == pytest.approx(28.4, abs=0.3)
 
@@ -98,6 +98,58 @@ def test_wake_fails_when_the_run_ends_unsettled():
     ends = np.array([1e-9, 2e-9, 3e-9])
     with pytest.raises(rfmeas.MeasureError):
         rfmeas.last_outside(ends, np.array([1.0, 1.0, 0.5]), 1.0, 0.5)
+
+
+def ringing_tone(time, edge, peak, decay):
+    """A tone that rises in 2 ns after edge to peak times its final amplitude of 1, then decays to 1."""
+    rise = np.clip((time - edge) / 2e-9, 0, 1)
+    excess = (peak - 1) * np.exp(-np.clip(time - edge - 2e-9, 0, None) / decay)
+    return rise * (1 + excess) * np.sin(2 * np.pi * F * time)
+
+
+def test_overshoot_and_settling_of_a_ringing_envelope():
+    time = uneven_time(80e-9, 80000)
+    value = ringing_tone(time, 10e-9, 1.5, 8e-9)
+    ends, amplitudes = rfmeas.envelope(time, value, F, 10e-9, 80e-9)
+    # The largest whole cycle averages 1.487 against the peak of 1.5, so 3.45 dB.
+    assert rfmeas.overshoot_db(amplitudes, 1.0) == pytest.approx(3.45, abs=0.03)
+    # 0.5 * exp(-x / 8 ns) falls to 10^(0.5/20) - 1 at x = 17.06 ns, 29.06 ns into the run.
+    assert rfmeas.last_outside(ends, amplitudes, 1.0, 0.5) == pytest.approx(29.1e-9, abs=0.3e-9)
+
+
+def test_overshoot_is_zero_when_the_envelope_rises_from_below():
+    time = uneven_time(60e-9, 60000)
+    ends, amplitudes = rfmeas.envelope(time, ramp_tone(time, 10e-9, 20e-9), F, 5e-9, 60e-9)
+    assert rfmeas.overshoot_db(amplitudes, 1.0) == pytest.approx(0.0, abs=1e-3)
+    assert rfmeas.overshoot_db(amplitudes, 0.5) == pytest.approx(6.02, abs=0.02)
+
+
+def test_wake_command_prints_the_worst_overshoot_in_either_order(tmp_path, capsys):
+    time = uneven_time(80e-9, 60000)
+    settled = tmp_path / "settled.txt"
+    small = tmp_path / "small.txt"
+    large = tmp_path / "large.txt"
+    write_table(settled, ["time", "vd"], [time, np.sin(2 * np.pi * F * time)])
+    write_table(small, ["time", "vd"], [time, ringing_tone(time, 10e-9, 10 ** (1 / 20), 4e-9)])
+    write_table(large, ["time", "vd"], [time, ringing_tone(time, 10e-9, 10 ** (3 / 20), 8e-9)])
+    for order in ([small, large], [large, small]):
+        pairs = [str(path) for run in order for path in (settled, run)]
+        rfmeas.command_wake([str(F), "10e-9", *pairs])
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        assert float(figures["overshoot_db"]) == pytest.approx(2.93, abs=0.03)
+        assert float(figures["smallptxt_overshoot_db"]) == pytest.approx(0.95, abs=0.03)
+        # 0.413 * exp(-x / 8 ns) falls to 0.0593 at x = 15.5 ns, 17.5 ns after the edge.
+        assert float(figures["wake_ns"]) == pytest.approx(17.6, abs=0.3)
+
+
+def test_wake_command_fails_on_a_missing_or_garbled_run(tmp_path):
+    time = uneven_time(40e-9, 20000)
+    settled = tmp_path / "settled.txt"
+    write_table(settled, ["time", "vd"], [time, np.sin(2 * np.pi * F * time)])
+    garbled = os.path.join(CASES, "garbled_table.txt")
+    for run in (str(tmp_path / "absent.txt"), garbled):
+        done = subprocess.run([sys.executable, SCRIPT, "wake", str(F), "10e-9", str(settled), run], capture_output=True, text=True)
+        assert done.returncode != 0 and "wake_ns" not in done.stdout and "overshoot_db" not in done.stdout
 
 
 # SETTLING
