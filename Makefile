@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := main_amp canceller
 
-.PHONY: test unit signoff ac bench plot crossings layout layout-png
+.PHONY: test unit signoff ac bench plot plot-wake crossings layout layout-png
 
 # Unit tests of the measurement scripts, the drawn cells, then every sign-off configuration.
 test: unit layout signoff
@@ -59,3 +59,8 @@ layout-png: layout
 	for cell in $(DRAWN); do \
 	  klayout -zz -r layout/render_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
 	done
+
+# Output envelope after en at each V_CTRL, from the last wake run at typical.
+plot-wake:
+	python3 scripts/plot_wake.py doc/wake_envelope.png build/signoff/semper_drive.sim.wake/spec/wake/tt 10e-9 \
+	  "Wake-up from power-down at typical, schematic"

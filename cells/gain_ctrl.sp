@@ -1,4 +1,4 @@
-.subckt gain_ctrl v_ctrl it20 ir_a ir_b vb_m vb_c en_h en_hb vcc gnd
+.subckt gain_ctrl v_ctrl ir_f ir_a ir_b vb_m vb_c en_h en_hb vcc gnd
 
 * CONTROL INPUT SWITCH
 xtgn ctrl_in en_h v_ctrl gnd sg13_hv_nmos w=20u l=0.5u ng=2
@@ -41,7 +41,7 @@ xrk5 rk_4 gnd gnd rppd w=0.5u l=26u b=0
 * dissipates under 70 uW) to keep the pair matched.
 * Four instances a side, because the kit draws each instance's area apart by 10 % and
 * the pair offset moves the knee.
-xqa1 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0             ; 4 x 12.5 uA, same density as xqb at the knee
+xqa1 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0             ; 4 x 25 uA, same density as xqb at the knee
 xqa2 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0
 xqa3 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0
 xqa4 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0
@@ -49,39 +49,73 @@ xqb1 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
 xqb2 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
 xqb3 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
 xqb4 ir_b base_b pair_e gnd npn13G2 Nx=1 selft=0
-xpina loop_a en_hb ir_a vcc sg13_hv_pmos w=10u l=0.5u          ; opens ir_a in power-down
+xpina loop_a en_hb ir_a vcc sg13_hv_pmos w=20u l=0.5u          ; opens ir_a in power-down
 
 * REFERENCE LOOP
 xrloop loop_a loop_b gnd rppd w=1u l=4u b=0                    ; only path from loop_a to the follower
-xccomp comp_z gnd cap_cmim w=13u l=13u                         ; dominant pole on loop_a
-xrcomp loop_a comp_z gnd rppd w=1u l=8u b=0                    ; zero near 300 MHz
+xccomp comp_z gnd cap_cmim w=20u l=20u                         ; dominant pole on loop_a
+xrcomp loop_a comp_z gnd rppd w=1u l=8u b=0                    ; zero near 130 MHz
 xmf vcc loop_b tail_g gnd sg13_hv_nmos w=100u l=0.5u ng=10         ; level shift, so loop_a clears the pair emitters
-xrl tail_g gnd gnd rppd w=0.5u l=96u b=0                       ; 50 kohm, 15 uA follower bias
+xrl tail_g gnd gnd rppd w=0.5u l=24u b=0                       ; 12.5 kohm, 60 uA, keeps the tail gate pole above 1 GHz
 xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4           ; short, keeps the tail gate pole well above the loop
 
 * REMAINDER FOLD
 * The gate on pair_e holds the xqb collector one Vsg above the pair emitters.
-xpf rem pair_e ir_b vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xnr rem rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2                ; unit, W/L = 5 at 50 uA, 39 um2 for matching against a fast rem line
+xpf rem pair_e ir_b vcc sg13_hv_pmos w=56u l=0.7u ng=8
+xnr rem rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2                  ; unit, W/L = 10 at 100 uA
+
+* FULL-SCALE FOLD
+* I_T reaches the main tail through a copy of the remainder fold and a PMOS mirror like the
+* canceller's, so both tails see the same stages. Four dummy units give full the same
+* capacitance per ampere as rem.
+xpff full pair_e ir_f vcc sg13_hv_pmos w=56u l=0.7u ng=8
+xnf0 full full gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xnf1 nf_mid full gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xnf2 nf_mid full gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xnfd1 gnd full gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xnfd2 gnd full gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xnfd3 gnd full gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xnfd4 gnd full gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xnfcas pm ir_f nf_mid gnd sg13_hv_nmos w=80u l=1u ng=8
+xpm1 pm pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpm2 pm pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpm3 pm pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpm4 pm pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmcas vb_m pair_e pm_mid vcc sg13_hv_pmos w=800u l=0.5u ng=80     ; twice xpcas for twice the current
+xpmo01 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4         ; 20 units give I_T/20
+xpmo02 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo03 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo04 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo05 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo06 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo07 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo08 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo09 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo10 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo11 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo12 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo13 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo14 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo15 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo16 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo17 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo18 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo19 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpmo20 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 
 * MAIN REFERENCE
-xpass vb_m en_h it20 gnd sg13_hv_nmos w=80u l=0.5u ng=8        ; passes it20 with 1.4 V of gate drive at 2.375 V, opens in power-down
 xnref_m vb_m vb_m gnd gnd sg13_hv_nmos w=112u l=1u ng=12            ; one unit of the 20-unit main tail
-xns01 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2             ; 10 units take I_C/20 out of it20
-xns02 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns03 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns04 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns05 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns06 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns07 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns08 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns09 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
-xns10 vb_m rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xns01 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2             ; 5 units take I_C/20 out of vb_m
+xns02 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xns03 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xns04 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2
+xns05 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2
 
 * CANCELLER REFERENCE
-xnc nc_mid rem gnd gnd sg13_hv_nmos w=14u l=2.8u ng=2
+xnc nc_mid rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2
 xncas pc ir_b nc_mid gnd sg13_hv_nmos w=80u l=1u ng=8            ; cascode, holds xnc near the VDS of xns
-xpc pc pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4                  ; unit, same cell as the trim_dac outputs
+xpc1 pc pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4                 ; same cell as the trim_dac outputs
+xpc2 pc pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpcas vb_c pair_e po_mid vcc sg13_hv_pmos w=400u l=0.5u ng=40     ; holds the outputs near the diode's VDS
 xpo01 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4            ; 10 units give I_C/20
 xpo02 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
@@ -103,6 +137,23 @@ xnoffb ir_b en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xnoffe pair_e en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xnoffr rem en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xpoffc pc en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
+xpoffm pm en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
+xnofff full en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
+
+* START KICKS
+* Each line would start from a rail and slew for several ns after its current arrives. At
+* en a capacitor from a local edge lifts the NMOS lines and lowers the PMOS lines to about
+* their thresholds, in proportion to each line's capacitance, so both tails keep in step.
+xkup_p kick_up en_hb vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2
+xkup_n kick_up en_hb gnd gnd sg13_hv_nmos w=4u l=0.5u
+xkdn_p kick_dn en_h vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2
+xkdn_n kick_dn en_h gnd gnd sg13_hv_nmos w=4u l=0.5u
+xkrem rem kick_up cap_cmim w=13.8u l=13.8u
+xkfull full kick_up cap_cmim w=13.8u l=13.8u
+xkpc pc kick_dn cap_cmim w=12.3u l=12.3u
+xkpm pm kick_dn cap_cmim w=17.4u l=17.4u
+xkvbm vb_m kick_up cap_cmim w=31u l=31u
+xkvbc vb_c kick_up cap_cmim w=31u l=31u
 
 * BASE LINE BLEEDS
 * Equal bleeds on both lines keep I_M - I_C unchanged. The one on vb_c pulls the

@@ -12,8 +12,8 @@ xup_clk cmp_clk clk_h clk_hb vcc vlogic gnd level_up
 
 * BIAS AND GAIN CONTROL
 xbias en_h en_hb ip_dac ip_det ip_cmp v_cas v_ce v_bal vb_bal vcc gnd bias
-xdac ip_dac t4_h t3_h t2_h t1_h t0_h en_h en_hb it20 ir_a ir_b vcc gnd trim_dac
-xgain v_ctrl it20 ir_a ir_b vb_m vb_c en_h en_hb vcc gnd gain_ctrl
+xdac ip_dac t4_h t3_h t2_h t1_h t0_h en_h en_hb ir_f ir_a ir_b vcc gnd trim_dac
+xgain v_ctrl ir_f ir_a ir_b vb_m vb_c en_h en_hb vcc gnd gain_ctrl
 
 * SIGNAL PATH
 xbalun rf_in bal_p bal_n v_bal vb_bal v_cas en_h en_hb vcc gnd balun

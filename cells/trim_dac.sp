@@ -1,4 +1,4 @@
-.subckt trim_dac ip_dac t4_h t3_h t2_h t1_h t0_h en_h en_hb it20 ir_a ir_b vcc gnd
+.subckt trim_dac ip_dac t4_h t3_h t2_h t1_h t0_h en_h en_hb ir_f ir_a ir_b vcc gnd
 
 * INPUT DIODE
 xpin1 ip_dac ip_dac vcc vcc sg13_hv_pmos w=20u l=1u ng=2       ; short, so ip_dac slews in a few ns
@@ -26,35 +26,15 @@ xsb1 sum t1_h b1 gnd sg13_hv_nmos w=2u l=0.5u
 xsb0 sum t0_h b0 gnd sg13_hv_nmos w=2u l=0.5u
 
 * OUTPUT MIRROR
-* Unit is 50 uA. The summing diode takes two units and runs at 100 uA, so the shared
-* gate line settles within about 16 ns after any code step.
+* Unit is 50 uA and every output takes two units. The summing diode runs at 100 uA.
 xpsum1 sum sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpsum2 sum sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpra ir_a sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4             ; one unit each, same cell as it20
-xprb ir_b sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-* The it20 cascode has its gate on gnd and is sized so the 20 units see about the
-* same VDS as the ir_b unit. Without it the split error is near 0.8 %.
-xptcas it20 gnd it20_mid vcc sg13_hv_pmos w=80u l=1u ng=8        ; Vsg near 1.9 V at 1 mA
-xpt01 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4         ; 20 units
-xpt02 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt03 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt04 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt05 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt06 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt07 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt08 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt09 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt10 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt11 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt12 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt13 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt14 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt15 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt16 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt17 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt18 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt19 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xpt20 it20_mid sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpra1 ir_a sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xpra2 ir_a sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xprb1 ir_b sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xprb2 ir_b sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xprf1 ir_f sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
+xprf2 ir_f sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 
 * POWER-DOWN
 xpoffin ip_dac en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
@@ -62,12 +42,20 @@ xpoffsum sum en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
 xnoffref nref en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 
 * OUTPUT PARKING
-* it20 and ir_a are parked low, because charge left on them at vcc is dumped into
-* vb_m and loop_a when the converter switches on.
-xnoffit it20 en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
+* ir_f and ir_a are parked low, because charge left on them at vcc is dumped into
+* the fold and loop_a when the converter switches on.
+xnoffif ir_f en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xnoffia ir_a en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 
-cw_it20 it20 gnd 5f    ; estimated wire load
+cw_ir_f ir_f gnd 5f    ; estimated wire load
 cw_sum sum gnd 5f      ; estimated wire load
+
+* START KICKS
+xkup_p kick_up en_hb vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2
+xkup_n kick_up en_hb gnd gnd sg13_hv_nmos w=4u l=0.5u
+xkdn_p kick_dn en_h vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2
+xkdn_n kick_dn en_h gnd gnd sg13_hv_nmos w=4u l=0.5u
+xknref nref kick_up cap_cmim w=11u l=11u
+xksum sum kick_dn cap_cmim w=10.2u l=10.2u
 
 .ends trim_dac
