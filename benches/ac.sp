@@ -7,6 +7,9 @@ ren en_src en 1k
 
 .control
 set num_threads=1
+* Only the ports are kept, and each point's plot is dropped, because the extracted netlist made
+* the sweep's plots outgrow ngspice's data limit at the slow corner.
+save v(out_p) v(out_n) v(rf_in)
 
 * RETURN LOSS AND MAXIMUM GAIN
 alter vctrl dc = 2.1
@@ -25,6 +28,7 @@ foreach vc 0.3 1.2 2.1
   set margin = "$&margin"
   echo common-mode margin at $vc V: $margin dB
   setplot const
+  destroy all
   if $margin < cm_margin_db
     let cm_margin_db = $margin
   end
@@ -44,6 +48,7 @@ while point < 73
   let gain = db(sqrt(2)*(v(out_p)-v(out_n)))
   echo $control $&gain >> ac_sweep.txt
   setplot const
+  destroy all
   let point = point + 1
 end
 .endc

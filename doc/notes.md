@@ -197,3 +197,40 @@ unless a bench is named.
 - The cascode line regulator's 20 kohm, 1 pF zero sat on its 8 to 9 MHz crossover and gave 44.1
   degrees at fast and -40 C. At 3 pF the zero moves to 2.6 MHz while the crossover stays, which
   gives 64.5 degrees there and 67.7 at tt. Its enable settling to 1 % fell from 77 ns to 32 ns.
+
+## Second release: wake-up
+
+- The first cut formed I_M as I_T less the canceller's remainder, so at V_CTRL = 0.3 V the main
+  tail came up at once and the canceller tail arrived through its serial chain 60 to 100 ns
+  later, with the output about 20 dB over its final value in between. I_T now reaches the main
+  reference through a copy of the remainder fold and a PMOS mirror like the canceller's, so both
+  tail lines pass the same stages, and capacitors from a local edge start each line near its
+  threshold at enable. The remainder mirror now uses five 20/2 um units instead of ten 14/2.8 um.
+- In the CI run of the second release (extracted main_amp and canceller) the wake bench gave
+  91.3 ns at tt and 77.3 ns at fast at V_CTRL = 0.3 V, but 155 ns at the slow corner, worse than
+  the first cut's 138 ns. The overshoot at 0.3 V is still 4 to 5 dB. The balun base line, now
+  parked at 0.5 vcc, starts 0.42 V under its working level at the slow corner, which a review of
+  the change estimated at about 18 ns more, and the bias lines settle in 77 to 193 ns to 1 %
+  (block enable transient at tt, before the cascode regulator change), far beyond the 30 ns that
+  the wake budget gives them. This is the second recorded attempt on the wake row.
+- The wake bench cost about 18 CPU-minutes a corner in that run, 6 minutes for each V_CTRL,
+  although its runs were cut to 6 ns settled and 190 ns after en.
+
+## Second release: layout of main_amp and canceller
+
+- Magic's sg13_hv_nmos with the guard ring drew the ring's pSD too close to the tail gate ends
+  (240 pSD.j and pSD.j1 errors). Both gate contacts are kept and the sources go to a Metal4
+  ground band that drops to the ground bus in every gap between units.
+- Tail drain Metal3 strips ended 0.14 um from a pair emitter plate of the same net, which still
+  broke M3.b and M3.e. Continuous Metal3 bands now run over each half of the tail row.
+- Merging the ground bus into the guard ring made it wider than 0.3 um, so the generator's gap to
+  the gate strap broke M1.e. The bus is kept 0.265 um below the ring.
+- The first extraction cut the block gain from 15.34 to 14.18 dB and the canceller's gm from 105
+  to 91 mS (block benches, tt). Removing groups of extracted capacitors showed the base nodes at
+  7 %, the collectors at 3.5 % and the tail node at 2 %. Narrower emitter straps under the base
+  buses and wider spacing of the base buses and the em band gave 14.41 dB and 92.9 mS.
+- On the macro the extraction takes about 1.45 dB from S21 at tt (11.29 to 9.84 dB), more than
+  the 1.0 dB that the plan budgets for it, and with it the slow corner's reach above the trim
+  target.
+- The 20-unit tail row sets the cell width (388 um), because the thick-oxide spacing rule needs a
+  tail pitch of 19.3 um.
