@@ -58,8 +58,8 @@ The CI run's sign-off verdict was FAIL, not OPEN: the ac bench ran out of ngspic
 at the slow corner on the extracted netlist (now mended by keeping only the port vectors, and
 rerun at the slow corner alone), one gcr mismatch sample and one stab deck at the slow corner
 gave no value, and rows missed in that run were added to the pending list after it. Nothing here
-is signed off. The whole `make test` took about 60 minutes of wall time on 8 cores, well over the
-plan's 30, because the wake bench (about 18 CPU-minutes a corner), the stab bench (5 to 9 a corner
+is signed off. The whole `make test` took 3500 s of wall time and 351.8 CPU-minutes on 8 cores, well over the
+plan's 30 minutes, because the wake bench (about 18 CPU-minutes a corner), the stab bench (5 to 9 a corner
 plus its -40 C row) and the ac sweep on the extracted netlist dominate. That is over the 115
 CPU-minutes that the plan allows at this release, and it is listed in `signoff/pending`.
 
