@@ -30,8 +30,8 @@ three CI corners is given beside it. Open rows are listed in `signoff/pending` w
 |---|---|---|---|---|---|
 | Maximum-gain S21 at 5.2 GHz (extracted) | ac | 9.87 dB | 8.53 dB (slow) | at least 6 dB | met |
 | Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 25.51 dB (least sample) | 24.98 dB (fast) | at least 20 dB | met |
-| Control slope over the central 18 dB | ac | 57.6 mV/dB | 64.1 mV/dB (fast) | 45 to 85 mV/dB | met at tt and fast |
-| dB-linearity error | ac | 0.125 dB | 0.050 dB (fast) | at most 1.5 dB | met at tt and fast |
+| Control slope over the central 18 dB | ac | 57.6 mV/dB | 50.8 to 64.1 mV/dB | 45 to 85 mV/dB | met (slow from the rerun) |
+| dB-linearity error | ac | 0.125 dB | 0.235 dB (slow, rerun) | at most 1.5 dB | met (slow from the rerun) |
 | Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 13.4 dB | 9.3 dB (slow) | at least 10 dB | missed at slow, pending |
 | Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db | | -1.84 dBm | at least -4 dBm | met |
 | Wake-up to within 0.5 dB | wake | 112.1 ns | 157.9 ns (slow) | at most 100 ns | missed, pending |
@@ -56,7 +56,8 @@ corners. The planted layout fault (canceller collector wires swapped) is caught 
 
 The CI run's sign-off verdict was FAIL, not OPEN: the ac bench ran out of ngspice's data limit
 at the slow corner on the extracted netlist (now mended by keeping only the port vectors, and
-rerun at the slow corner alone), one gcr mismatch sample and one stab deck at the slow corner
+rerun at the slow corner alone by `signoff sim`: S21 8.53 dB, slope 50.8 mV/dB, dle 0.235 dB,
+common-mode margin 9.31 dB), one gcr mismatch sample and one stab deck at the slow corner
 gave no value, and rows missed in that run were added to the pending list after it. Nothing here
 is signed off. The whole `make test` took 3500 s of wall time and 351.8 CPU-minutes on 8 cores, well over the
 plan's 30 minutes, because the wake bench (about 18 CPU-minutes a corner), the stab bench (5 to 9 a corner
