@@ -1,11 +1,29 @@
 .subckt detector outp outn det ref cal_h cal_hb ip_det vcc gnd
 
+* THRESHOLD CURRENT
+* For a fixed amplitude the detector output V_T ln I0(a/V_T) falls with temperature, so a PTAT
+* threshold moved the trip point from -2.3 dB at -40 C to +1.5 dB at 85 C. The threshold is
+* therefore V_BE/R: the follower xmf holds the V_BE of xq_vbe across xrvbe, and that current
+* flows down the base chain. The same resistor type sets R_th, so only V_BE's slope is left.
+xpip ip_det cal_hb pg vcc sg13_hv_pmos w=2u l=0.45u ng=1
+xpd pg pg vcc vcc sg13_hv_pmos w=4u l=2u ng=1
+xpm cv pg vcc vcc sg13_hv_pmos w=4u l=2u ng=1          ; 10 uA PTAT into xq_vbe
+xppg pg cal_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1   ; mirror off in standby
+xq_vbe1 cv bv gnd gnd npn13G2 Nx=1                      ; four devices keep VCE = V_BE + V_GS near 1.1 V
+xq_vbe2 cv bv gnd gnd npn13G2 Nx=1
+xq_vbe3 cv bv gnd gnd npn13G2 Nx=1
+xq_vbe4 cv bv gnd gnd npn13G2 Nx=1
+xmf fd cv bv gnd sg13_lv_nmos w=20u l=1u ng=2           ; low threshold for the VCE above
+xmc vbs vbs fd gnd sg13_hv_nmos w=10u l=1u ng=1         ; takes the chain's voltage off xmf
+xrvbe bv gnd gnd rppd w=1u l=157.5u b=0                 ; about 20 uA, so the base chain settles in tens of ns
+xccv cv gnd cap_cmim w=6u l=6u
+xncv cv cal_hb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1   ; parks the loop off in standby
+
 * BASE BIAS CHAIN
-* ip_det flows through xrtop and xrth, so the replica bases sit I_PTAT*R_th above the detector
-* bases. The decoupling goes to vcc so the bases follow the rail.
-xrtop vcc vbr gnd rppd w=0.5u l=16u b=0                 ; keeps VCE near 0.8 V
-xrth vbr vbs gnd rppd w=0.5u l=7.5u b=0                 ; threshold, set for a crossing at 89.9 mV a side, half a trim step over -8 dBm
-xpip ip_det cal_hb vbs vcc sg13_hv_pmos w=2u l=0.45u ng=1
+* The threshold current flows through xrtop and xrth, so the replica bases sit I*R_th above the
+* detector bases. The decoupling goes to vcc so the bases follow the rail.
+xrtop vcc vbr gnd rppd w=1u l=15.5u b=0                 ; about 80 mV, keeps VCE near 0.9 V
+xrth vbr vbs gnd rppd w=1u l=10.15u b=0                 ; crossing at 88.8 to 89.8 mV a side over process and -40 to 85 C
 xcbr vbr vcc cap_cmim w=10u l=10u
 xcbs vbs vcc cap_cmim w=10u l=10u
 

@@ -183,6 +183,29 @@ unless a bench is named.
   -11.9 mV at 89.9 mV a side, so xrth went from 9.8 um to 7.5 um (10 uA through 520 ohm/um). The
   sensor bench then gave cmp_out low at 0.5 dB under the target and high at 0.5 dB over it (tt).
 
+- The sensor rows failed at the slow corner (cmp_out high 0.5 dB under the target at -40 C) and
+  at the fast corner (low 0.5 dB over it at 85 C). The plan took the threshold amplitude to depend
+  only on resistor ratios, because the detector law and I_PTAT*R_th both scale with V_T. That
+  makes a/V_T constant at the trip point, so the trip amplitude itself was PTAT. A detector block
+  deck (ideal 5.2 GHz drive, R_th shorted) showed that the threshold has to be 50.7 mV at -40 C,
+  44.8 mV at 27 C and 40.4 mV at 85 C for a trip at 89.9 mV a side, the same at ss and ff within
+  0.2 mV, while the PTAT threshold tripped at about 69 mV a side at -40 C (-2.3 dB). The threshold
+  current is now V_BE/R from a follower loop in the detector, with R of the same type as R_th. The
+  block deck then gives a trip at 88.8 to 89.8 mV a side at tt (-40, 27 and 85 C), ss at -40 C and
+  ff at 85 C. Its VCE stays near 1.1 V, and the base chain runs at 20 uA so it settles within
+  about 80 ns of cal at the slow corner.
+- With that threshold the sensor bench at slow still read cmp_out low 0.5 dB over the target. A
+  rerun with the output saved showed the detector tripping at 89.1 mV a side as designed, but the
+  output's fundamental 0.40 dB (under) and 0.49 dB (over) below the level set from the AC S21,
+  because the pairs compress at -40 C. The bench now measures the output of a 4 ns run at each
+  level and corrects the tone by the shortfall before the decision run. The shortfall was 0.22
+  and 0.27 dB at tt, 0.40 and 0.49 dB at slow and 0.15 and 0.18 dB at fast, and the corrected
+  output came within 0.05 dB of each level. With both changes the sensor bench gave cmp_out low
+  and then high at tt, slow (decision at 100 ns) and fast (decision windows 35 to 50 and 95 to
+  110 ns, level step at 50 ns), on the extracted core. The same compression enters the trim: the
+  search trims the large-signal gain at -8 dBm, so small-signal S21 lands up to 0.5 dB above the
+  target at the slow corner.
+
 ## Second release: loop stability
 
 - The reference-loop margin was read by replacing xrloop with an ideal DC closure, which dropped
