@@ -62,7 +62,15 @@ xm_det ip_det sink_gate gnd gnd sg13_hv_nmos w=5u l=1u ; one unit for 10 uA
 xm_cmp ip_cmp sink_gate gnd gnd sg13_hv_nmos w=5u l=1u
 
 * BALUN TAIL REFERENCE
-xm_tail_feed vb_bal mirror_gate vcc vcc sg13_hv_pmos w=334.8u l=0.7u ng=100 ; 1 mA, width set for 4.0 mA in the balun
+* The 1 mA feed has its own diode on the sink line. On the mirror line its 1.2 pF of gate would
+* slow the core's start to a 20 ns time constant at the slow corner.
+xm_tail_sink1 tail_gate sink_gate gnd gnd sg13_hv_nmos w=5u l=1u ; five units for 50 uA, like the DAC feed
+xm_tail_sink2 tail_gate sink_gate gnd gnd sg13_hv_nmos w=5u l=1u
+xm_tail_sink3 tail_gate sink_gate gnd gnd sg13_hv_nmos w=5u l=1u
+xm_tail_sink4 tail_gate sink_gate gnd gnd sg13_hv_nmos w=5u l=1u
+xm_tail_sink5 tail_gate sink_gate gnd gnd sg13_hv_nmos w=5u l=1u
+xm_tail_diode tail_gate tail_gate vcc vcc sg13_hv_pmos w=16.33u l=0.7u ng=5 ; 2.5 % under five feed fingers, for the sinks running under 10 uA a unit
+xm_tail_feed vb_bal tail_gate vcc vcc sg13_hv_pmos w=334.8u l=0.7u ng=100 ; 1 mA, width set for 4.0 mA in the balun
 xq_tail_ref vb_bal vb_bal gnd gnd npn13G2 Nx=1 ; 1/4 of the balun tail
 
 * CASCODE REFERENCE
@@ -211,6 +219,7 @@ xm_fast_n fast fast_b gnd gnd sg13_hv_nmos w=2u l=0.5u
 * POWER-DOWN
 xm_off_gate core_gate en_h vcc vcc sg13_hv_pmos w=2u l=0.5u
 xm_off_mirror mirror_gate en_h vcc vcc sg13_hv_pmos w=2u l=0.5u
+xm_off_tail_gate tail_gate en_h vcc vcc sg13_hv_pmos w=2u l=0.5u
 xm_off_base core_base en_hb gnd gnd sg13_hv_nmos w=2u l=0.5u
 xm_off_cascode cascode_gate en_hb gnd gnd sg13_hv_nmos w=2u l=0.5u
 xm_off_collector core_collector en_hb gnd gnd sg13_hv_nmos w=2u l=0.5u
