@@ -12,10 +12,9 @@ set wr_singlescale
 set wr_vecnames
 
 * The settled run starts from the operating point with en high and gives the final amplitude
-* from its last 20 cycles, 2 ns after the tone starts. The wake run ends 180 ns after en, which
-* leaves the last time outside the band in view while a corner settles within 100 ns. A run
-* that is still outside at its end fails the measure. The 10 ps step is what the 5.2 GHz
-* envelope needs.
+* from its last 20 cycles, 2 ns after the tone starts. The wake run ends 130 ns after en, 30 ns
+* past the limit, and a run that is still outside the band at its end fails the measure. Keep
+* the 10 ps step. At 20 ps the slow corner moved by 1.2 ns and lost the 4.5 dB peak at 0.3 V.
 let logic = @vvlogic[dc]
 set logic = "$&logic"
 save v(out_p) v(out_n)
@@ -26,7 +25,7 @@ foreach vc 0.3 1.2 2.1
   let vd = v(out_p) - v(out_n)
   wrdata wake_ref_$vc vd
   alter @ven[pwl] = [ 0 0 10n 0 10.2n $logic ]
-  tran 2p 190n 0 10p
+  tran 2p 140n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_run_$vc vd
 end
