@@ -216,6 +216,54 @@ unless a bench is named.
 - The wake bench cost about 18 CPU-minutes a corner in that run, 6 minutes for each V_CTRL,
   although its runs were cut to 6 ns settled and 190 ns after en.
 
+- Third recorded attempt. We ran a block enable transient at the slow corner (whole macro with
+  the schematic main_amp and canceller, a zero-volt source in each tail, no tone, 20 ps step)
+  and followed I_M, I_C and every line against its operating point. The tail currents reached
+  90 % only at 85 ns and then crept for another 150 ns. The cause was the core's mirror line,
+  which carried 2.4 pF (half of it the gate of the 1 mA balun tail feed) against 0.25 pF and
+  0.2 mS at the core's own diode. With the filter shorted by the fast-start pulse the core had
+  to charge all of it and settled with a time constant near 20 ns, so I_T reached the DAC only
+  at 40 ns, the pulse (58 ns at slow) ended with the mirror line still 18 mV off, and the
+  filtered references kept that error with their 100 ns time constant.
+- The balun tail feed now has its own PMOS diode (five feed fingers, 2.5 % narrow) fed by five
+  sink units, so the mirror line keeps about half its capacitance. In the same block transient
+  the mirror line is within 1 % at 14 ns, I_T arrives at 20 ns and I_M - I_C at 0.3 V is within
+  0.5 dB at 80 ns instead of 136 ns. vb_bal moves by 1 % or less of current at every corner (operating
+  point). The fast-start pulse itself works at slow (58 ns).
+- Tried and dropped, all in the same block transient at slow: a 30 um capacitor kick on the
+  mirror line (I_T at 20 ns, but 60 % over and a slow return, 120 ns), a kick on loop_a (the
+  canceller tail led by 3 ns, a 15.7 dB inverted peak at 0.3 V), and a kick on v_ce of 32 or
+  45 um (no gain, see below).
+- What is left at slow, 0.3 V, is the main and canceller base lines. v_ce parks 0.41 V under
+  its working level, and the balun's cm node, parked on v_cas, sits 0.24 V over its working
+  level and drops when the balun tail turns on. Through the 5 pF input couplings that drop
+  pulls the main and canceller bases down, and they recover through their 2 kohm feeds, so the
+  pair emitters are still 180 mV low at 60 ns and 80 mV low at 70 ns. A v_ce kick lifts the
+  line, but the charge shares into the bases behind 2 kohm and the cm drop comes later. Parking
+  cm nearer its working level is the next step (balun.sp).
+- At 2.1 V the rem and pc kicks leave rem near 0.7 V, which only subthreshold current
+  discharges, so the canceller tail carries 1.5 mA at 50 ns and 0.44 mA at 80 ns (block, slow).
+  Dropping the pc and pm kicks and halving the area of the rem, full and vb kicks cut the slow
+  corner at 2.1 V from 84.6 to 64.6 ns (wake bench deck, extracted), but raised 0.3 V from 80.6
+  to 82.1 ns and its overshoot from 7.3 to 11.5 dB. We kept the kicks as they are.
+- The wake bench now ends 130 ns after en. A run that settles within that window gives the
+  same figure, and one that does not fails the measure. The step stays at 10 ps. With 20 ps the
+  slow corner at 0.3 V (second-release cells, extracted) moved from 155.2 to 156.3 ns and its
+  4.5 dB peak vanished. The three V_CTRL runs took 14.6 CPU-minutes at tt, 16.7 at slow and
+  18.3 at fast on a shared machine.
+
+Wake bench deck with the final cells (extracted main_amp and canceller, each V_CTRL from its
+own settled run):
+
+| Corner | 0.3 V (ns) | 1.2 V (ns) | 2.1 V (ns) | Worst (ns) | Overshoot (dB) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 62.9 | 38.1 | 71.7 | 71.7 | 0.11 |
+| slow | 80.6 | 62.5 | 84.6 | 84.6 | 7.31 |
+| fast | 51.2 | 40.6 | 60.6 | 60.6 | 1.07 |
+
+The slow corner ran to 150 ns and tt and fast to 140 ns. Before the change the same deck gave
+155.2 ns and 4.45 dB at slow, 0.3 V (190 ns run).
+
 ## Second release: layout of main_amp and canceller
 
 - Magic's sg13_hv_nmos with the guard ring drew the ring's pSD too close to the tail gate ends
