@@ -228,8 +228,8 @@ unless a bench is named.
 - The balun tail feed now has its own PMOS diode (five feed fingers, 2.5 % narrow) fed by five
   sink units, so the mirror line keeps about half its capacitance. In the same block transient
   the mirror line is within 1 % at 14 ns, I_T arrives at 20 ns and I_M - I_C at 0.3 V is within
-  0.5 dB at 80 ns instead of 136 ns. vb_bal moves by 1 % or less of current at every corner (operating
-  point). The fast-start pulse itself works at slow (58 ns).
+  0.5 dB at 80 ns instead of 136 ns. The balun tail current moves by 1 % or less at every
+  corner (operating point). The fast-start pulse itself works at slow (58 ns).
 - Tried and dropped, all in the same block transient at slow: a 30 um capacitor kick on the
   mirror line (I_T at 20 ns, but 60 % over and a slow return, 120 ns), a kick on loop_a (the
   canceller tail led by 3 ns, a 15.7 dB inverted peak at 0.3 V), and a kick on v_ce of 32 or
