@@ -264,6 +264,11 @@ own settled run):
 The slow corner ran to 150 ns and tt and fast to 140 ns. Before the change the same deck gave
 155.2 ns and 4.45 dB at slow, 0.3 V (190 ns run).
 
+With the final cells the gcr bench gave 29.29 dB at tt (no mismatch samples), the stab bench at
+slow gave 57.4 degrees for the least loop (reference loop, 2.1 V, code 31) and a least mu of
+1.161, and the supply bench at fast gave 2.20 uA in power-down at 85 C. The new diode and its
+sinks add 50 uA. The wake bench itself (signoff sim, extracted) gave 62.7 ns at tt, 0.3 V.
+
 ## Second release: layout of main_amp and canceller
 
 - Magic's sg13_hv_nmos with the guard ring drew the ring's pSD too close to the tail gate ends
