@@ -220,7 +220,7 @@ unless a bench is named.
   the schematic main_amp and canceller, a zero-volt source in each tail, no tone, 20 ps step)
   and followed I_M, I_C and every line against its operating point. The tail currents reached
   90 % only at 85 ns and then crept for another 150 ns. The cause was the core's mirror line,
-  which carried 2.4 pF (half of it the gate of the 1 mA balun tail feed) against 0.25 pF and
+  which carried 2.4 pF (about half of it the gate of the 1 mA balun tail feed) against 0.25 pF and
   0.2 mS at the core's own diode. With the filter shorted by the fast-start pulse the core had
   to charge all of it and settled with a time constant near 20 ns, so I_T reached the DAC only
   at 40 ns, the pulse (58 ns at slow) ended with the mirror line still 18 mV off, and the
@@ -231,16 +231,17 @@ unless a bench is named.
   0.5 dB at 80 ns instead of 136 ns. The balun tail current moves by 1 % or less at every
   corner (operating point). The fast-start pulse itself works at slow (58 ns).
 - Tried and dropped, all in the same block transient at slow: a 30 um capacitor kick on the
-  mirror line (I_T at 20 ns, but 60 % over and a slow return, 120 ns), a kick on loop_a (the
-  canceller tail led by 3 ns, a 15.7 dB inverted peak at 0.3 V), and a kick on v_ce of 32 or
-  45 um (no gain, see below).
-- What is left at slow, 0.3 V, is the main and canceller base lines. v_ce parks 0.41 V under
-  its working level, and the balun's cm node, parked on v_cas, sits 0.24 V over its working
-  level and drops when the balun tail turns on. Through the 5 pF input couplings that drop
-  pulls the main and canceller bases down, and they recover through their 2 kohm feeds, so the
-  pair emitters are still 180 mV low at 60 ns and 80 mV low at 70 ns. A v_ce kick lifts the
-  line, but the charge shares into the bases behind 2 kohm and the cm drop comes later. Parking
-  cm nearer its working level is the next step (balun.sp).
+  mirror line (I_T at 20 ns, but 60 % over and a slow return, 120 ns) and a kick on loop_a (the
+  canceller tail led by 3 ns, a 15.7 dB inverted peak at 0.3 V).
+- What is left at slow, 0.3 V, is the converter chain after I_T arrives at 20 ns. loop_a slews
+  until 45 ns, and vb_m is still 5.4 mV low at 60 ns and 1.7 mV low at 70 ns, which is 6 % and
+  2 % of I_M (block transient). The main and canceller bases lag too. v_ce parks 0.41 V under
+  its working level, the balun's cm node falls by about 0.2 V when the balun tail turns on, and
+  both reach the bases through their 5 pF couplings and 2 kohm feeds, so the pair emitters are
+  180 mV low at 60 ns. Holding cm at its working level in power-down (a scratch divider in the
+  same block transient) halved that emitter error but left the 0.5 dB time at 80.6 ns, so the
+  tail reference lines, not the bases, set it. A v_ce kick of 32 or 45 um gave nothing either,
+  because its charge shares into the bases behind 2 kohm.
 - At 2.1 V the rem and pc kicks leave rem near 0.7 V, which only subthreshold current
   discharges, so the canceller tail carries 1.5 mA at 50 ns and 0.44 mA at 80 ns (block, slow).
   Dropping the pc and pm kicks and halving the area of the rem, full and vb kicks cut the slow
