@@ -268,7 +268,8 @@ The slow corner ran to 150 ns and tt and fast to 140 ns. Before the change the s
 With the final cells the gcr bench gave 29.29 dB at tt (no mismatch samples), the stab bench at
 slow gave 57.4 degrees for the least loop (reference loop, 2.1 V, code 31) and a least mu of
 1.161, and the supply bench at fast gave 2.20 uA in power-down at 85 C. The new diode and its
-sinks add 50 uA. The wake bench itself (signoff sim, extracted) gave 62.7 ns at tt, 0.3 V.
+sinks add 50 uA. The committed wake bench itself (signoff sim at tt, extracted) gave 62.7, 37.9 and 71.5 ns
+at 0.3, 1.2 and 2.1 V and 0.12 dB of overshoot.
 
 ## Second release: layout of main_amp and canceller
 
