@@ -1,10 +1,6 @@
 SEMPER-DRIVE small-signal gain against V_CTRL at 5.2 GHz
 .include harness.inc
 
-* Plain Newton never converges on this circuit, and dynamic gmin stepping starts from zero
-* whatever came before, so the direct attempt is skipped.
-.options noopiter
-
 vs src 0 dc 0 ac 1
 ven en_src 0 dc {vlogic}
 ren en_src en 1k

@@ -1,10 +1,6 @@
 SEMPER-DRIVE gain-control range, two AC points
 .include harness.inc
 
-* Plain Newton never converges on the whole circuit, and gmin stepping starts from zero
-* whatever it left, so the operating point goes straight to gmin stepping.
-.options noopiter
-
 vs src 0 dc 0 ac 1
 ven en_src 0 dc {vlogic}
 ren en_src en 1k

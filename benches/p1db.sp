@@ -1,10 +1,6 @@
 SEMPER-DRIVE output 1 dB compression at maximum gain
 .include harness.inc
 
-* Plain Newton never converges on the whole circuit, and gmin stepping starts from zero
-* whatever it left, so the operating point goes straight to gmin stepping.
-.options noopiter
-
 vs src 0 dc 0 sin(0 1m {frf})
 ven en_src 0 dc {vlogic}
 ren en_src en 1k
@@ -15,12 +11,18 @@ set wr_singlescale
 set wr_vecnames
 alter vctrl dc = 2.1
 
-* INPUT SWEEP, -30 TO +2 DBM IN 1 DB STEPS
+* INPUT SWEEP, -30 DBM, THEN FROM -20 DBM UP IN 1 DB STEPS
 * Each point is a short transient from the operating point. The fundamental is taken over the
-* last eight whole cycles, after the coupling networks have settled.
+* last six whole cycles, after the coupling networks have settled. Every point pays an operating
+* point of its own, so the points from -29 to -21 dBm, 10 dB or more under compression, are left
+* out, and the sweep stops at the first point whose gain lies 1.5 dB under the gain at -30 dBm.
+* rfmeas.py reads compression from the first point past 1 dB and fails if the sweep never
+* reaches it.
 setplot const
 let step = 0
-while step < 33
+let small_gain = 0
+let sweeping = 1
+while sweeping > 0
   let amplitude = sqrt(8*50*1e-3*10^((step - 30)/10))
   set source = "$&amplitude"
   set index = "$&step"
@@ -29,8 +31,25 @@ while step < 33
   let vd = v(out_p) - v(out_n)
   let va = vd*0 + $source
   wrdata p1db_$index vd va
+  let in_phase = vd*cos(2*pi*5.2e9*time)
+  let quadrature = vd*sin(2*pi*5.2e9*time)
+  meas tran sweep_cos integ in_phase from=2n to=3.153846n
+  meas tran sweep_sin integ quadrature from=2n to=3.153846n
+  let gain = db(2*sqrt(sweep_cos^2 + sweep_sin^2)/1.153846e-9/$source)
+  set gain = "$&gain"
   setplot const
-  let step = step + 1
+  if step = 0
+    let small_gain = $gain
+    let step = 10
+  else
+    if small_gain - $gain > 1.5
+      let sweeping = 0
+    end
+    let step = step + 1
+  end
+  if step > 32
+    let sweeping = 0
+  end
 end
 .endc
 .end

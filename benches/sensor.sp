@@ -1,10 +1,6 @@
 SEMPER-DRIVE trim sensor through the whole circuit, 0.5 dB either side of the trim target
 .include harness.inc
 
-* Plain Newton never converges on the whole circuit, and gmin stepping starts from zero
-* whatever it left, so the operating point goes straight to gmin stepping.
-.options noopiter
-
 * cal is high throughout and the strobe runs at 50 MHz from the logic rail. An AC run gives S21
 * at code 16, and the tone is then set so that the output sits 0.5 dB under the -8 dBm target up
 * to 100 ns and 0.5 dB over it after.

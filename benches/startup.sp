@@ -1,10 +1,6 @@
 SEMPER-DRIVE bias start-up after a supply ramp
 .include harness.inc
 
-* Plain Newton never converges on the whole circuit, and gmin stepping starts from zero
-* whatever it left, so the operating point goes straight to gmin stepping.
-.options noopiter
-
 * vcc ramps from 0 in 1 us with en already high on the logic rail. The PTAT current is read
 * as the drop across the core resistor. The run ends 0.5 us after the ramp, because the core
 * has settled within 1e-5 of its final value 0.2 us after it at tt, and the 1 % band is read

@@ -1,9 +1,5 @@
 SEMPER-DRIVE whole circuit from power-down to gain
 .include harness.inc
-
-* Plain Newton never converges on the whole circuit, and gmin stepping starts from zero
-* whatever it left, so the operating point goes straight to gmin stepping.
-.options noopiter
 .param prf_dbm=-18
 
 * en is held low from the logic rail, then asserted at 20 ns with a 0.2 ns edge.

@@ -210,15 +210,10 @@ def mu_control():
     return steps
 
 
-# Plain Newton never converges on the whole circuit, and gmin stepping starts from zero whatever
-# it left, so every AC run goes straight to gmin stepping.
-OPTIONS = ".options noopiter\n"
-
-
 def deck(title, netlist, header, top, control, code, steps):
     body = "\n".join(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", *steps])
     return (f"{title}\n.include {netlist}\n.include {header}\n.param vctrl={control}\n.include {top}\n"
-            f"{OPTIONS}{surroundings(code)}{PORTS}.control\n{body}\n.endc\n.end\n")
+            f"{surroundings(code)}{PORTS}.control\n{body}\n.endc\n.end\n")
 
 
 def tag(control):

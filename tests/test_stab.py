@@ -192,9 +192,3 @@ def test_mu_from_files_picks_the_least(tmp_path):
         assert where == 5e9
         # delta = 0.18 - 0.3, so the denominator is 0.2 + 0.12 * 0.9 + 0.1 * 3.
         assert mu == pytest.approx((1 - 0.81) / (0.308 + 0.3))
-
-
-def test_loop_deck_goes_straight_to_gmin_stepping():
-    text = stab.deck("loops", "cells.spice", "header.spice", "top.sp", 1.2, 16, ["ac lin 1 1e6 1e6"])
-    assert text.index(".options noopiter") < text.index(".control")
-    assert text.count(".options") == 1
