@@ -3,7 +3,7 @@ SEMPER-DRIVE trim sensor through the whole circuit, 0.5 dB either side of the tr
 
 * cal is high throughout and the strobe runs at 50 MHz from the logic rail. An AC run gives S21
 * at code 16, and the tone is then set so that the output sits 0.5 dB under the -8 dBm target up
-* to 100 ns and 0.5 dB over it after.
+* to 100 ns and 0.5 dB over it after. The run ends with the second reading at 190 ns.
 vs src_low 0 dc 0 ac 1 sin(0 0 {frf})
 vs2 src src_low dc 0 sin(0 0 {frf} 100n)
 ven en_src 0 dc {vlogic}
@@ -12,6 +12,8 @@ ren en_src en 1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac lin 1 5.2e9 5.2e9
 let s21_db = db(sqrt(2)*(v(out_p)-v(out_n)))
 print s21_db
@@ -25,8 +27,10 @@ set amp_step = "$&amp_step"
 alter @vs[sin] = [ 0 $amp_low 5.2e9 ]
 alter @vs2[sin] = [ 0 $amp_step 5.2e9 100n ]
 
-tran 2p 200n 0 10p
+tran 2p 190n 0 10p
 meas tran cmp_low_v avg v(cmp_out) from=75n to=90n
 meas tran cmp_high_v avg v(cmp_out) from=175n to=190n
+let detected = v(xdut.det) - v(xdut.ref)
+wrdata sensor_out.txt v(cmp_out) detected
 .endc
 .end
