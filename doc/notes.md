@@ -234,3 +234,55 @@ unless a bench is named.
   target.
 - The 20-unit tail row sets the cell width (388 um), because the thick-oxide spacing rule needs a
   tail pitch of 19.3 um.
+
+## Second release: CI cost
+
+Every figure below was measured on the extraction of main_amp and canceller with `signoff sim`
+(one bench at one corner, -j 2), and the CPU times are user time of the bench.
+
+- Every DC operating point of the whole macro takes 2000 to 2600 Newton iterations and 11 to 15 s
+  of CPU, and every AC point, noise run and transient pays one. Plain Newton (100 iterations)
+  never converges. In a block deck the balun alone diverged to 1e62 V within 100 iterations,
+  with its HBT thermal nodes at 1e8 K, and converged in 7 iterations with selft=0. The bias cell
+  alone with selft=0 still failed, because the cas, ce and bal regulators (the drive, mirror and
+  common nodes and their outputs) swung by volts to hundreds of volts from one iteration to the
+  next. From a full .nodeset of the converged solution (575 nodes, self-heating off) plain
+  Newton stayed in its nodeset phase for 100 iterations with every node held, so some device
+  kept reporting non-convergence.
+- Dynamic gmin stepping does the work, and about 15 failed steps of 100 iterations each make up
+  1500 of the 2345 iterations at tt and V_CTRL = 1.2 V. Most fail between gmin = 4e-6 and
+  1.3e-5 S. Between a diagonal gmin of 6e-6 and 4e-6 S the bias fast-start one-shot changes state
+  (delay_low, nand_mid, fast and fast_b), and with it the shorts across the three regulator
+  filter resistors. In a scratch copy of the netlist with xr_delay at 390 ohm instead of
+  39 kohm the operating point took 1260 iterations, with selft=0 on every HBT as well 749
+  iterations (7.0 s against 14.8 s), while selft=0 alone gave 1924. Neither change is in the
+  cells, since both alter the design.
+- An `ac` or `op` after a converged `op` takes the same 2345 iterations, because dynamic gmin
+  stepping sets every node voltage and state to zero before it starts. A DC sweep does carry its
+  solution from point to point, but each AC analysis solves its own operating point from the
+  junction-initial state whatever ran before, so a sweep of V_CTRL cannot hand its points to AC.
+- `.options noopiter` saves the 100 plain Newton iterations (about 1 s), but the slow corner
+  then lost the operating point at V_CTRL = 1.95 V in the ac bench (dynamic gmin, true gmin and
+  source stepping all failed, then the transient operating point stopped with a too-small time
+  step), which converges in 2014 iterations with the default order. The failed Newton attempt
+  leaves device states that steer the gmin path, so every bench keeps the default. gminfactor=3
+  cut the iterations by about 27 % at tt but added 23 % at fast, and it is not used either.
+- The ac sweep now takes 50 mV steps (37 points instead of 73) and reads the maximum gain,
+  return loss and common-mode margin from its points at 0.3, 1.2 and 2.1 V, so it needs 37
+  operating points instead of 77. At tt the slope moved from 57.566 to 57.517 mV/dB and dle from
+  0.125 to 0.117 dB, at slow from 50.8 to 50.759 mV/dB and from 0.235 to 0.226 dB. The other
+  figures are unchanged.
+- The p1db sweep leaves out -29 to -21 dBm, where the gain at the slow corner and 85 C lies
+  0.07 dB or less under the gain at -30 dBm, and stops at the first point 1.5 dB under it. It
+  ran 16 points instead of 33 and gave the same -1.84 dBm.
+- A maximum time step of 20 ps instead of 10 ps in the system bench moved the gain by -0.37 dB at
+  tt, so the 5.2 GHz transients keep 10 ps.
+- The start-up run ends at 1.5 us instead of 3 us. The core emitter is within 1e-5 of its final
+  value from 1.2 us at tt, and start_ns stays 12.208 ns.
+- In the sensor run at tt, det - ref settled within 5 ns of the start and of the level step, and
+  cmp_out took its level at the first strobe after each. The step now comes at 60 ns instead of
+  100 ns, each level is read over 15 ns after two strobes (35 to 50 ns and 95 to 110 ns) instead of
+  four, and the run ends at 110 ns instead of 200 ns. The slow and fast corners gave the same
+  readings as the CI run (cmp_out 1.08 V under the target at slow, 0.00 V over it at fast). There
+  det - ref sat at +8.7 mV under the target at slow and at -9.2 mV over it at fast, settled within
+  5 ns, so both misses come from the detector's offset and not from the timing.
