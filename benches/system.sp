@@ -2,9 +2,10 @@ SEMPER-DRIVE whole circuit from power-down to gain
 .include harness.inc
 .param prf_dbm=-18
 
-* en is held low from the logic rail, then asserted at 20 ns with a 0.2 ns edge.
+* en is held low from the logic rail, then asserted at 2 ns with a 0.2 ns edge. The operating
+* point is already the settled power-down state, so a longer wait before en adds only time steps.
 vs src 0 dc 0 sin(0 {vsrc} {frf})
-ven en_src 0 pwl(0 0 20n 0 20.2n {vlogic})
+ven en_src 0 pwl(0 0 2n 0 2.2n {vlogic})
 ren en_src en 100
 
 .control
@@ -12,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter vctrl dc = 2.1
-tran 2p 160n 0 10p
+tran 2p 142n 0 10p
 let vd = v(out_p) - v(out_n)
 wrdata system_out.txt vd
 let source_amplitude = sqrt(8*50*1e-3*10^(-18/10))

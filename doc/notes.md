@@ -277,6 +277,10 @@ Every figure below was measured on the extraction of main_amp and canceller with
   ran 16 points instead of 33 and gave the same -1.84 dBm.
 - A maximum time step of 20 ps instead of 10 ps in the system bench moved the gain by -0.37 dB at
   tt, so the 5.2 GHz transients keep 10 ps.
+- The system run waited 20 ns in power-down before en, although its operating point is already
+  the settled power-down state. en now rises at 2 ns and the gain is read 120 to 140 ns after it,
+  as before. The output envelope after en matched the old run within 0.2 % at tt, and the gain
+  went from 9.1725 to 9.1724 dB at tt and gave 7.3939 dB at slow (7.39 dB in the CI run).
 - The start-up run ends at 1.5 us instead of 3 us. The core emitter is within 1e-5 of its final
   value from 1.2 us at tt, and start_ns stays 12.208 ns.
 - In the sensor run at tt, det - ref settled within 5 ns of the start and of the level step, and
