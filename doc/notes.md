@@ -269,12 +269,13 @@ Every figure below was measured on the extraction of main_amp and canceller with
   cut the iterations by about 27 % at tt but added 23 % at fast, and it is not used either.
 - The ac sweep now takes 50 mV steps (37 points instead of 73) and reads the maximum gain,
   return loss and common-mode margin from its points at 0.3, 1.2 and 2.1 V, so it needs 37
-  operating points instead of 77. At tt the slope moved from 57.566 to 57.517 mV/dB and dle from
+  operating points instead of 77 (968 CPU-s before, 633 after, with five other runs on the
+  machine). At tt the slope moved from 57.566 to 57.517 mV/dB and dle from
   0.125 to 0.117 dB, at slow from 50.8 to 50.759 mV/dB and from 0.235 to 0.226 dB. The other
   figures are unchanged.
 - The p1db sweep leaves out -29 to -21 dBm, where the gain at the slow corner and 85 C lies
   0.07 dB or less under the gain at -30 dBm, and stops at the first point 1.5 dB under it. It
-  ran 16 points instead of 33 and gave the same -1.84 dBm.
+  ran 16 points instead of 33 and gave the same -1.84 dBm, in 643 CPU-s instead of 1804.
 - A maximum time step of 20 ps instead of 10 ps in the system bench moved the gain by -0.37 dB at
   tt, so the 5.2 GHz transients keep 10 ps.
 - The system run waited 20 ns in power-down before en, although its operating point is already
