@@ -363,9 +363,6 @@ Every figure below was measured on the extraction of main_amp and canceller with
 - The start-up run ends at 1.5 us instead of 3 us. The core emitter is within 1e-5 of its final
   value from 1.2 us at tt, and start_ns stays 12.208 ns.
 - In the sensor run at tt, det - ref settled within 5 ns of the start and of the level step, and
-  cmp_out took its level at the first strobe after each. The step now comes at 60 ns instead of
-  100 ns, each level is read over 15 ns after two strobes (35 to 50 ns and 95 to 110 ns) instead of
-  four, and the run ends at 110 ns instead of 200 ns. The slow and fast corners gave the same
-  readings as the CI run (cmp_out 1.08 V under the target at slow, 0.00 V over it at fast). There
-  det - ref sat at +8.7 mV under the target at slow and at -9.2 mV over it at fast, settled within
-  5 ns, so both misses come from the detector's offset and not from the timing.
+  cmp_out took its level at the first strobe after each. The level step now comes at 50 ns
+  instead of 100 ns, each level is read over 15 ns (35 to 50 ns and 95 to 110 ns), and the run
+  ends at 110 ns instead of 200 ns.
