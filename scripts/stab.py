@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -36,7 +37,8 @@ CODES = (0, 16, 31)
 MU_CODE = 16
 LOOP_SWEEP = "dec 20 1e4 1e11"
 MU_SWEEP = "dec 20 0.1e9 20e9"
-DECK_MINUTES = 6
+DECK_MINUTES = 20
+WORKERS = 3  # loop decks run side by side, each in its own folder
 
 
 class StabError(Exception):
@@ -252,7 +254,7 @@ def main():
         print(f"knee_v = {knee:.4f}")
         knee += KNEE_STEP
 
-        margins, mus = {}, {}
+        runs = []
         for control in (ENDS[0], knee, ENDS[1]):
             name = "knee" if control == knee else tag(control)
             for code in CODES:
@@ -262,18 +264,26 @@ def main():
                 with_mu = code == MU_CODE and control in ENDS
                 if with_mu:
                     steps += mu_control()
-                rfmeas.run_deck(sub, "loops", deck(f"SEMPER-DRIVE loops at V_CTRL = {control:.4f} V, code {code}",
-                    probed, header, top_path, control, code, steps), DECK_MINUTES)
-                for loop, _ in loops:
-                    margin = margin_from_files(os.path.join(sub, f"{loop}_voltage.txt"), os.path.join(sub, f"{loop}_current.txt"))
-                    margins[(loop, name, code)] = margin
-                    print(f"pm_{loop}_{name}_code{code}_deg = {margin:.2f}")
-                if with_mu:
-                    for case in ("cm25", "cmopen"):
-                        mu, where = mu_from_files(os.path.join(sub, f"forward_{case}.txt"), os.path.join(sub, f"reverse_{case}.txt"))
-                        mus[(name, case)] = mu
-                        print(f"mu_min_{name}_{case} = {mu:.4f}")
-                        print(f"* least mu at {where / 1e9:.2f} GHz for V_CTRL = {control} V, common mode {case}")
+                text = deck(f"SEMPER-DRIVE loops at V_CTRL = {control:.4f} V, code {code}",
+                            probed, header, top_path, control, code, steps)
+                runs.append((control, name, code, sub, with_mu, text))
+        with ThreadPoolExecutor(WORKERS) as pool:
+            done = [pool.submit(rfmeas.run_deck, sub, "loops", text, DECK_MINUTES) for _, _, _, sub, _, text in runs]
+            for future in done:
+                future.result()
+
+        margins, mus = {}, {}
+        for control, name, code, sub, with_mu, _ in runs:
+            for loop, _ in loops:
+                margin = margin_from_files(os.path.join(sub, f"{loop}_voltage.txt"), os.path.join(sub, f"{loop}_current.txt"))
+                margins[(loop, name, code)] = margin
+                print(f"pm_{loop}_{name}_code{code}_deg = {margin:.2f}")
+            if with_mu:
+                for case in ("cm25", "cmopen"):
+                    mu, where = mu_from_files(os.path.join(sub, f"forward_{case}.txt"), os.path.join(sub, f"reverse_{case}.txt"))
+                    mus[(name, case)] = mu
+                    print(f"mu_min_{name}_{case} = {mu:.4f}")
+                    print(f"* least mu at {where / 1e9:.2f} GHz for V_CTRL = {control} V, common mode {case}")
     except (OSError, StabError, rfmeas.MeasureError) as error:
         print(f"stab: {error}", file=sys.stderr)
         return 1
