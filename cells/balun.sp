@@ -1,4 +1,4 @@
-.subckt balun rf_in outp outn v_bal vb_tail v_cas en_h en_hb vcc gnd
+.subckt balun rf_in outp outn v_bal vb_tail v_cas en_h vcc gnd
 
 * INPUT TERMINATION AND COUPLING
 xrterm rf_in gnd gnd rppd w=10u l=1.85u b=0           ; 50 ohm to gnd, 10 um wide for the input current density
@@ -21,23 +21,40 @@ xre2 e2 tail gnd rppd w=10u l=0.8u b=0
 xqt1 tail vb_tail gnd gnd npn13G2 Nx=2
 xqt2 tail vb_tail gnd gnd npn13G2 Nx=2
 
+* PARKING SEQUENCE
+* At disable the parking switches change over only after the tail base line has fallen, because
+* with the tail still running the balun would draw its 4 mA from v_cas. The sense device trips
+* within a few mV of where the tail HBTs themselves fall to about 1 % of their current, at every
+* corner, so the delay follows the tail rather than a time constant. Enable is not delayed, since
+* en_h pulls parked low at once.
+xnsense parked vb_tail gnd gnd sg13_hv_nmos w=2u l=0.5u     ; trips near 1 % of the tail current
+xnen parked en_h gnd gnd sg13_hv_nmos w=1u l=0.5u
+xpen park_feed en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
+xpweak parked gnd park_feed vcc sg13_hv_pmos w=0.5u l=4u   ; a few uA, so the sense device wins while the tail runs
+xphold holding parked vcc vcc sg13_hv_pmos w=2u l=0.5u
+xnhold holding parked gnd gnd sg13_hv_nmos w=1u l=0.5u
+
 * TAIL PARKING
-* In power-down the tail node would drift up to the parked bases less a leakage V_BE and put
-* 1.5 V across the tail devices. It is tied to the parked base line instead, which holds the
-* pair at zero V_BE and the tail at 0.5 vcc.
-xnpark tail en_hb v_bal gnd sg13_hv_nmos w=2u l=0.5u
+* In power-down the pair runs as a follower from v_bal into a 4 Mohm sink, so the tail sits one
+* small-current V_BE (0.4 to 0.7 V) under the base line, whatever level v_bal parks at. v_bal
+* stays near its working level (up to 1.54 V at -40 C) for microseconds after disable, and a
+* tail tied to it or to any tap of the parking string, which the parked lines drag along, put
+* 1.50 V across the tail devices. The switch sits on the tail side to keep the resistor's body
+* capacitance off the tail node when enabled.
+xnsink tail parked sink gnd sg13_hv_nmos w=1u l=0.5u
+xrsink sink gnd gnd rhigh w=0.5u l=1470u b=0             ; 4 Mohm, 0.1 to 0.3 uA
 
 * LOADS UNDER ONE V_BE
 * A diode carries the common-mode drop so that it holds at the microamp currents of an enable edge.
 xqd vcc diode_base cm gnd npn13G2 Nx=8                  ; 0.5 mA an emitter at 4 mA
-xpdiode diode_base en_hb vcc vcc sg13_hv_pmos w=4u l=0.5u  ; closes the diode when enabled
+xpdiode diode_base parked vcc vcc sg13_hv_pmos w=4u l=0.5u ; closes the diode until the tail is off
 
 * LOAD PARKING
 * At nanoamps the diode drops only 0.16 V, and the collectors then wait near vcc while the tail
 * pulls the emitters down at enable (1.87 V across the pair). In power-down the diode is opened
 * and cm is held on the parked cascode line, 0.72 vcc, near its working level.
-xpshort diode_base en_h cm vcc sg13_hv_pmos w=2u l=0.5u
-xpcm cm en_h v_cas vcc sg13_hv_pmos w=4u l=0.5u
+xpshort diode_base holding cm vcc sg13_hv_pmos w=2u l=0.5u
+xpcm cm holding v_cas vcc sg13_hv_pmos w=4u l=0.5u
 xrl1 cm outp gnd rppd w=6u l=0.9u b=0                   ; 40 ohm, sets the gain so codes 0 and 31 bracket the trim target
 xrl2 cm outn gnd rppd w=6u l=0.9u b=0
 xcm cm gnd cap_cmim w=20u l=20u                         ; 0.6 pF, holds cm for common-mode residue

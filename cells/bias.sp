@@ -173,8 +173,7 @@ xr_park_lower park_half park_ce gnd rppd w=0.5u l=260u b=0
 xr_park_bottom park_ce gnd gnd rppd w=0.5u l=1040u b=0
 xm_park_cas_p v_cas en_h park_cas vcc sg13_hv_pmos w=2u l=0.5u ; transmission gates pass every tap level
 xm_park_cas_n v_cas en_hb park_cas gnd sg13_hv_nmos w=2u l=0.5u
-* v_bal parks at half of vcc, because the balun tail is parked on it in power-down and half of
-* vcc keeps both the tail and the pair under 1.4 V.
+* v_bal parks at half of vcc. The balun tail follows it one small-current V_BE lower.
 xm_park_bal_p v_bal en_h park_half vcc sg13_hv_pmos w=2u l=0.5u
 xm_park_bal_n v_bal en_hb park_half gnd sg13_hv_nmos w=2u l=0.5u
 xm_park_ce_p v_ce en_h park_ce vcc sg13_hv_pmos w=2u l=0.5u

@@ -16,7 +16,7 @@ xdac ip_dac t4_h t3_h t2_h t1_h t0_h en_h en_hb ir_f ir_a ir_b vcc gnd trim_dac
 xgain v_ctrl ir_f ir_a ir_b vb_m vb_c en_h en_hb vcc gnd gain_ctrl
 
 * SIGNAL PATH
-xbalun rf_in bal_p bal_n v_bal vb_bal v_cas en_h en_hb vcc gnd balun
+xbalun rf_in bal_p bal_n v_bal vb_bal v_cas en_h vcc gnd balun
 xmain bal_p bal_n out_p out_n xp xn v_ce v_cas vb_m vcc gnd main_amp
 xcanc bal_p bal_n xp xn v_ce vb_c gnd canceller
 

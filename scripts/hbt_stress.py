@@ -86,31 +86,38 @@ def hbt_pins(subcircuits, top, instance, nodes):
 
 
 # CASES
-# Each case sets the sequence's parameters and its transient. The ramps need no RF time step,
-# so only the settled case, which carries the tone, runs at 50 ps.
+# Each case sets the sequence's parameters, any simulator options and its transient. The ramps
+# need no RF time step, so only the settled case, which carries the tone, runs at 50 ps.
+# At the default reltol the ramp case stopped with 'timestep too small' in the PTAT core about
+# 10 ns after its enable edge at the fast corner, while the core's nodes moved smoothly, so that
+# case runs at 5e-4.
 CASES = {
     "ramp": (
         dict(ramp=1, nologic=0, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u"),
+        "reltol=5e-4",
         "tran 0.1n 1.35u 0 0.5n\nmeas tran ivcc_end avg i(vvcc) from=0.9u to=1.0u",
     ),
     "settled": (
         dict(ramp=0, nologic=0, tone=1, t_on="20n", t_off="160n", t_low="110n", t_tone="60n"),
+        "",
         "tran 5p 220n 0 50p\nmeas tran ivcc_end avg i(vvcc) from=205n to=220n",
     ),
     "no_logic": (
         dict(ramp=1, nologic=1, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u"),
+        "",
         "tran 0.1n 1.5u 0 1n\nmeas tran ivcc_end avg i(vvcc) from=1.4u to=1.5u",
     ),
 }
 
 
-def case_template(template, parameters, run):
-    """The stress template with one case's parameters and transient filled in."""
+def case_template(template, parameters, run, options=""):
+    """The stress template with one case's parameters, options and transient filled in."""
     for marker in ("* CASE", "* RUN"):
         if marker not in template:
             raise NetlistError(f"the stress template has no '{marker}' line")
     values = " ".join(f"{name}={value}" for name, value in parameters.items())
-    return template.replace("* CASE", f".param {values}").replace("* RUN", run)
+    cards = f".param {values}" + (f"\n.options {options}" if options else "")
+    return template.replace("* CASE", cards).replace("* RUN", run)
 
 
 # DECK
@@ -173,8 +180,8 @@ def main():
         if not devices:
             raise NetlistError("the macro holds no HBT")
         runs = []
-        for case, (parameters, run) in CASES.items():
-            text = deck(case_template(template, parameters, run), devices)
+        for case, (parameters, options, run) in CASES.items():
+            text = deck(case_template(template, parameters, run, options), devices)
             text = f"{text.splitlines()[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(text.splitlines()[1:])
             output = rfmeas.run_deck(folder, f"stress_{case}", text, 50)
             runs.append((case, worst(output, len(devices)), output))

@@ -60,6 +60,13 @@ def test_case_template_fills_parameters_and_run():
     assert "* CASE" not in text and "* RUN" not in text
 
 
+def test_case_template_adds_options_only_when_given():
+    text = hbt_stress.case_template("title\n* CASE\n* RUN\n", {"ramp": 1}, "tran 1n 2n", "reltol=5e-4")
+    assert ".param ramp=1\n.options reltol=5e-4\n" in text
+    text = hbt_stress.case_template("title\n* CASE\n* RUN\n", {"ramp": 1}, "tran 1n 2n")
+    assert ".options" not in text
+
+
 def test_case_template_without_markers_fails():
     with pytest.raises(hbt_stress.NetlistError):
         hbt_stress.case_template("title\n* RUN\n", {"ramp": 1}, "tran 1n 2n")
@@ -69,6 +76,7 @@ def test_case_template_without_markers_fails():
 
 def test_every_case_sets_every_sequence_parameter():
     names = {"ramp", "nologic", "tone", "t_on", "t_off", "t_low", "t_tone"}
-    for parameters, run in hbt_stress.CASES.values():
+    for parameters, options, run in hbt_stress.CASES.values():
         assert set(parameters) == names
+        assert "klu" not in options.lower()
         assert run.startswith("tran ") and "ivcc_end" in run
