@@ -22,11 +22,12 @@ xqt1 tail vb_tail gnd gnd npn13G2 Nx=2
 xqt2 tail vb_tail gnd gnd npn13G2 Nx=2
 
 * PARKING SEQUENCE
-* At disable the parking switches change over only after the tail base line has fallen, because
-* with the tail still running the balun would draw its 4 mA from v_cas. The sense device trips
-* within a few mV of where the tail HBTs themselves fall to about 1 % of their current, at every
-* corner, so the delay follows the tail rather than a time constant. Enable is not delayed, since
-* en_h pulls parked low at once.
+* At disable the load and tail switches change over only after the tail base line has fallen,
+* because with the tail still running the balun would draw its 4 mA from v_cas. The sense device
+* trips within a few mV of where the tail HBTs themselves carry about 1 % of their current, at
+* every corner, so the delay follows the tail rather than a time constant. At enable en_h
+* releases the loads at once. Waiting for the tail there left cm to the tail for about 1 ns at
+* the fast corner, which put 1.61 V across the load diode.
 xnsense parked vb_tail gnd gnd sg13_hv_nmos w=2u l=0.5u     ; trips near 1 % of the tail current
 xnen parked en_h gnd gnd sg13_hv_nmos w=1u l=0.5u
 xpen park_feed en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
@@ -47,7 +48,7 @@ xrsink sink gnd gnd rhigh w=0.5u l=1470u b=0             ; 4 Mohm, 0.1 to 0.3 uA
 * LOADS UNDER ONE V_BE
 * A diode carries the common-mode drop so that it holds at the microamp currents of an enable edge.
 xqd vcc diode_base cm gnd npn13G2 Nx=8                  ; 0.5 mA an emitter at 4 mA
-xpdiode diode_base parked vcc vcc sg13_hv_pmos w=4u l=0.5u ; closes the diode until the tail is off
+xpdiode diode_base parked vcc vcc sg13_hv_pmos w=4u l=0.5u ; closes the diode from enable until the tail is off
 
 * LOAD PARKING
 * At nanoamps the diode drops only 0.16 V, and the collectors then wait near vcc while the tail

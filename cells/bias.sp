@@ -166,7 +166,7 @@ xr_bal_bottom bal_feedback bal_foot gnd rppd w=1u l=165u b=0
 xm_bal_foot bal_foot en_h gnd gnd sg13_hv_nmos w=4u l=0.5u
 
 * PARKING DIVIDER
-xr_park_top vcc park_cas gnd rppd w=0.5u l=728u b=0 ; 1.35 Mohm string, 2.2 uA at the fast corner
+xr_park_top vcc park_cas gnd rppd w=0.5u l=663u b=0 ; 1.32 Mohm string, short at the top for the 0.2 uA that the balun tail draws from v_cas
 xr_park_mid park_cas park_bal gnd rppd w=0.5u l=182u b=0
 xr_park_low park_bal park_half gnd rppd w=0.5u l=390u b=0
 xr_park_lower park_half park_ce gnd rppd w=0.5u l=260u b=0
