@@ -53,7 +53,7 @@ xpdiode diode_base parked vcc vcc sg13_hv_pmos w=4u l=0.5u ; closes the diode fr
 * LOAD PARKING
 * At nanoamps the diode drops only 0.16 V, and the collectors then wait near vcc while the tail
 * pulls the emitters down at enable (1.87 V across the pair). In power-down the diode is opened
-* and cm is held on the parked cascode line, 0.72 vcc, near its working level.
+* and cm is held on the parked cascode line, 0.75 vcc, near its working level.
 xpshort diode_base holding cm vcc sg13_hv_pmos w=2u l=0.5u
 xpcm cm holding v_cas vcc sg13_hv_pmos w=4u l=0.5u
 xrl1 cm outp gnd rppd w=6u l=0.9u b=0                   ; 40 ohm, sets the gain so codes 0 and 31 bracket the trim target

@@ -166,8 +166,8 @@ xr_bal_bottom bal_feedback bal_foot gnd rppd w=1u l=165u b=0
 xm_bal_foot bal_foot en_h gnd gnd sg13_hv_nmos w=4u l=0.5u
 
 * PARKING DIVIDER
-xr_park_top vcc park_cas gnd rppd w=0.5u l=663u b=0 ; 1.32 Mohm string, short at the top for the 0.2 uA that the balun tail draws from v_cas
-xr_park_mid park_cas park_bal gnd rppd w=0.5u l=182u b=0
+xr_park_top vcc park_cas gnd rppd w=0.5u l=604u b=0 ; 1.3 Mohm string, 2.3 uA at the fast corner with the balun tail sink
+xr_park_mid park_cas park_bal gnd rppd w=0.5u l=259u b=0
 xr_park_low park_bal park_half gnd rppd w=0.5u l=390u b=0
 xr_park_lower park_half park_ce gnd rppd w=0.5u l=260u b=0
 xr_park_bottom park_ce gnd gnd rppd w=0.5u l=1040u b=0
@@ -181,13 +181,16 @@ xm_park_ce_n v_ce en_hb park_ce gnd sg13_hv_nmos w=2u l=0.5u
 
 * PARKING CAPACITORS
 * Each ratio counts the external line load to gnd (v_cas 10 pF, v_ce and v_bal 5 pF), so the lines follow vcc while it ramps.
-* The balun load node is parked on v_cas too, so the up capacitor is 36.8 pF, split at the
-* 75 x 75 um that one MIM device may hold.
+* The balun load node is parked on v_cas too, so the up capacitor is 40.5 pF, split at the
+* 75 x 75 um that one MIM device may hold. v_cas parks at 0.75 vcc rather than 0.72, because at
+* -40 C it works at 0.86 vcc, and the main cascode saw 1.46 V at enable after a supply ramp while
+* the line was still slewing up.
 xc_cas_up1 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up2 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up3 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up4 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up5 v_cas vcc cap_cmim w=70u l=70u
+xc_cas_up6 v_cas vcc cap_cmim w=50u l=50u
 xc_cas_down v_cas gnd cap_cmim w=15u l=15u
 xc_ce_up v_ce vcc cap_cmim w=72u l=72u
 xc_ce_down v_ce gnd cap_cmim w=61u l=61u
