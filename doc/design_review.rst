@@ -285,9 +285,13 @@ by hand and ran no simulation.
        balun draws from v_cas and the cascode sees about 1.5 to 1.57 V by hand. The settled
        stress case measures 1.49 V at the fast corner.
      - high
-     - Open. Close the load switches only after the balun tail is off, and park v_cas before
-       the main tail collapses.
-     - stress bench, settled case (vce_max row). Listed in ``signoff/pending``.
+     - The load, diode and tail switches change over only once a sense device on the tail base
+       line has seen the tail fall to about 1 % of its current. The bench showed the worst
+       device to be the balun tail, tied to v_bal at its working level, so the tail now follows
+       v_bal through a 4 Mohm sink. v_cas parks at 0.75 vcc. The main tail's collapse needed no
+       change of v_cas, because the balun no longer draws on the line.
+     - stress bench, all three cases (vce_max row): 1.3837, 1.4316 and 1.4287 V at tt, slow
+       and fast.
    * - 17
      - v_bal parked at 0.5 vcc is 0.42 V under its working level at ss, 2.375 V, -40 C, which
        can add about 18 ns to the wake-up.

@@ -182,6 +182,55 @@ unless a bench is named.
   transient of the whole macro at tt, det - ref moved 0.37 mV per mV of output amplitude and read
   -11.9 mV at 89.9 mV a side, so xrth went from 9.8 um to 7.5 um (10 uA through 520 ohm/um). The
   sensor bench then gave cmp_out low at 0.5 dB under the target and high at 0.5 dB over it (tt).
+- The stress bench's last CI run named a main cascode device, but the settled case put its
+  1.5046 V (tt) and 1.5026 V (slow) on the balun tail devices xqt1 and xqt2, 60 ns after
+  disable (stress bench, extracted core, schematic balun). The tail node was tied to v_bal, which
+  stays at its working level (1.48 V at tt, 1.54 V at slow) for microseconds after disable,
+  because the only path to its park level is the 1.35 Mohm string. The tone, which runs on after
+  disable, added about 30 mV. A tap of its own on the string at 0.45 vcc did not help, because
+  the parked lines drag every tap along through their switches, and the tap rose from 1.12 V to
+  1.47 V within 40 ns (tt, settled case). The tail is now pulled down through a switched 4 Mohm
+  rhigh resistor, so the pair runs as a follower and the tail sits one small-current V_BE under
+  v_bal (0.98 V at tt 60 ns after disable, 0.53 to 0.83 V in DC power-down).
+- At disable the balun's load switches closed at the en edge while its tail still carried 4 mA,
+  so cm fell from 1.65 V to 1.15 V and the balun drew its tail current from v_cas (tt, settled
+  case). A ratioed NOR of en_h and the tail base line now drives the load, diode and tail
+  switches. Its NMOS on vb_tail trips where an npn13G2 on the same base carries 1.0 to 1.7 % of
+  its working current at tt, slow and fast (DC sweep of a 1 mA reference device), so the delay
+  follows the tail at every corner. The switches change over about 6 ns after en falls.
+- The plan asks the switches to open only after the tails are on. Releasing the loads on the
+  sensed tail at enable too was tried, but at the fast corner the tail reaches full current
+  within about 1 ns of the trip, and cm fell to 1.0 V with 1.61 V across the load diode
+  (settled case). en_h releases the loads at once again, as before.
+- The sink's 0.1 to 0.2 uA flows from v_cas through cm and lowered every parking level by about
+  3 %. The string's top and middle resistors were re-cut so that v_bal and v_ce park at 0.49 to
+  0.50 vcc and 0.40 vcc again.
+- The main cascode saw 1.463 V at the slow corner when enabled 0.2 us after a supply ramp
+  (ramp case), before and after the balun changes. v_cas waited at its ramp level of 0.73 vcc
+  for about 100 ns after en, while it works at 0.86 vcc at -40 C, and the main tail already
+  drew a little current. v_cas now parks at 0.75 vcc, both in DC (string taps) and after a ramp
+  (a sixth up capacitor, 3.75 pF, 40.5 pF in all), which gave 1.4205 V in that case. The line
+  then starts 0.17 V over its working level at the fast corner.
+- The ramp case stopped with 'timestep too small' at the fast corner, 9.7 ns after en, with
+  xq_unit of the PTAT core named while the core started. The core's nodes moved smoothly up to
+  that point, and at reltol 5e-4 the same case ran through with smooth waveforms, so the fault
+  is numerical. Only that case runs at 5e-4.
+- v_ce still follows a supply ramp at 0.63 vcc (tt, 1 us ramp, en low). Without its up
+  capacitor it came to 0.53 vcc, and with its down capacitor doubled as well to 0.43 vcc, but
+  v_cas then fell from 0.73 to 0.67 vcc, because the balun outputs couple the two lines. Holding
+  both would need about 10 pF more from v_cas to vcc, which slows the v_cas line at enable, so
+  v_ce parking stays open. Since the balun tail no longer parks on a line, no HBT sees v_ce's
+  level in power-down.
+- With these changes the stress bench (extracted core) gave 1.3837 V at tt (balun pair at enable),
+  1.4316 V at slow (xqa1 of gain_ctrl, settled case, unchanged) and 1.4287 V at fast (main
+  cascode at disable, settled case). The fast figure is set by vcc - v_cas plus the cascode's
+  V_BE near 0.5 mA a side, which the main tail's collapse passes through within a few ns, and a
+  slower collapse of vb_m in gain_ctrl is the remaining lever. The supply bench gave 2.45 uA in
+  power-down at the fast corner and 85 C, and the ac bench at tt gave 9.87 dB of S21 and
+  13.8 dB of cm_margin (schematic balun and bias, extracted core).
+- The ramp case cost 74 s of CPU at tt at reltol 5e-4 against 66 s at the default. The three
+  cases together took 7.5 to 8.6 minutes of wall time a corner on a shared machine, most of it
+  in the settled case.
 
 ## Second release: loop stability
 
