@@ -221,7 +221,7 @@ unless a bench is named.
   both would need about 10 pF more from v_cas to vcc, which slows the v_cas line at enable, so
   v_ce parking stays open. Since the balun tail no longer parks on a line, no HBT sees v_ce's
   level in power-down.
-- With these changes the stress bench (extracted core) gave 1.3837 V at tt (balun pair at enable),
+- With these changes the stress bench (extracted core) gave 1.3837 V at tt (balun pair, settled case),
   1.4316 V at slow (xqa1 of gain_ctrl, settled case, unchanged) and 1.4287 V at fast (main
   cascode at disable, settled case). The fast figure is set by vcc - v_cas plus the cascode's
   V_BE near 0.5 mA a side, which the main tail's collapse passes through within a few ns, and a
