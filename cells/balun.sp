@@ -24,11 +24,11 @@ xqt2 tail vb_tail gnd gnd npn13G2 Nx=2
 * PARKING SEQUENCE
 * At disable the load and tail switches change over only after the tail base line has fallen,
 * because with the tail still running the balun would draw its 4 mA from v_cas. The sense device
-* trips within a few mV of where the tail HBTs themselves carry about 1 % of their current, at
-* every corner, so the delay follows the tail rather than a time constant. At enable en_h
+* trips where an HBT on the same base carries 1 to 2 % of its working current, at every corner,
+* so the delay follows the tail rather than a time constant. At enable en_h
 * releases the loads at once. Waiting for the tail there left cm to the tail for about 1 ns at
 * the fast corner, which put 1.61 V across the load diode.
-xnsense parked vb_tail gnd gnd sg13_hv_nmos w=2u l=0.5u     ; trips near 1 % of the tail current
+xnsense parked vb_tail gnd gnd sg13_hv_nmos w=2u l=0.5u     ; trips near 1 % of the tail current against xpweak
 xnen parked en_h gnd gnd sg13_hv_nmos w=1u l=0.5u
 xpen park_feed en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
 xpweak parked gnd park_feed vcc sg13_hv_pmos w=0.5u l=4u   ; a few uA, so the sense device wins while the tail runs
