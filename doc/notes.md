@@ -231,6 +231,11 @@ unless a bench is named.
 - The ramp case cost 74 s of CPU at tt at reltol 5e-4 against 66 s at the default. The three
   cases together took 7.5 to 8.6 minutes of wall time a corner on a shared machine, most of it
   in the settled case.
+- With v_cas parked at 0.75 vcc and the new balun switches, the wake bench gave 154.6 ns at
+  V_CTRL = 0.3 V and 119.6 ns at 1.2 V at the slow corner, and 76.2 ns and 44.0 ns at the fast
+  corner (extracted core, each figure from the bench's own measure on that V_CTRL alone). The
+  2.1 V runs did not finish within the bench's 30-minute limit on the shared machine, so these
+  runs give no row value.
 
 ## Second release: loop stability
 
