@@ -174,15 +174,14 @@ xr_bal_bottom bal_feedback bal_foot gnd rppd w=1u l=165u b=0
 xm_bal_foot bal_foot en_h gnd gnd sg13_hv_nmos w=4u l=0.5u
 
 * PARKING DIVIDER
-xr_park_top vcc park_cas gnd rppd w=0.5u l=728u b=0 ; 1.35 Mohm string, 2.2 uA at the fast corner
-xr_park_mid park_cas park_bal gnd rppd w=0.5u l=182u b=0
+xr_park_top vcc park_cas gnd rppd w=0.5u l=604u b=0 ; 1.3 Mohm string, 2.3 uA at the fast corner with the balun tail sink
+xr_park_mid park_cas park_bal gnd rppd w=0.5u l=259u b=0
 xr_park_low park_bal park_half gnd rppd w=0.5u l=390u b=0
 xr_park_lower park_half park_ce gnd rppd w=0.5u l=260u b=0
 xr_park_bottom park_ce gnd gnd rppd w=0.5u l=1040u b=0
 xm_park_cas_p v_cas en_h park_cas vcc sg13_hv_pmos w=2u l=0.5u ; transmission gates pass every tap level
 xm_park_cas_n v_cas en_hb park_cas gnd sg13_hv_nmos w=2u l=0.5u
-* v_bal parks at half of vcc, because the balun tail is parked on it in power-down and half of
-* vcc keeps both the tail and the pair under 1.4 V.
+* v_bal parks at half of vcc. The balun tail follows it one small-current V_BE lower.
 xm_park_bal_p v_bal en_h park_half vcc sg13_hv_pmos w=2u l=0.5u
 xm_park_bal_n v_bal en_hb park_half gnd sg13_hv_nmos w=2u l=0.5u
 xm_park_ce_p v_ce en_h park_ce vcc sg13_hv_pmos w=2u l=0.5u
@@ -190,13 +189,16 @@ xm_park_ce_n v_ce en_hb park_ce gnd sg13_hv_nmos w=2u l=0.5u
 
 * PARKING CAPACITORS
 * Each ratio counts the external line load to gnd (v_cas 10 pF, v_ce and v_bal 5 pF), so the lines follow vcc while it ramps.
-* The balun load node is parked on v_cas too, so the up capacitor is 36.8 pF, split at the
-* 75 x 75 um that one MIM device may hold.
+* The balun load node is parked on v_cas too, so the up capacitor is 40.5 pF, split at the
+* 75 x 75 um that one MIM device may hold. v_cas parks at 0.75 vcc rather than 0.72, because at
+* -40 C it works at 0.86 vcc, and the main cascode saw 1.46 V at enable after a supply ramp while
+* the line was still slewing up.
 xc_cas_up1 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up2 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up3 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up4 v_cas vcc cap_cmim w=70u l=70u
 xc_cas_up5 v_cas vcc cap_cmim w=70u l=70u
+xc_cas_up6 v_cas vcc cap_cmim w=50u l=50u
 xc_cas_down v_cas gnd cap_cmim w=15u l=15u
 xc_ce_up v_ce vcc cap_cmim w=72u l=72u
 xc_ce_down v_ce gnd cap_cmim w=61u l=61u
