@@ -56,8 +56,8 @@ xpdiode diode_base parked vcc vcc sg13_hv_pmos w=4u l=0.5u ; closes the diode fr
 * and cm is held on the parked cascode line, 0.75 vcc, near its working level.
 xpshort diode_base holding cm vcc sg13_hv_pmos w=2u l=0.5u
 xpcm cm holding v_cas vcc sg13_hv_pmos w=4u l=0.5u
-xrl1 cm outp gnd rppd w=6u l=0.9u b=0                   ; 40 ohm, sets the gain so codes 0 and 31 bracket the trim target
-xrl2 cm outn gnd rppd w=6u l=0.9u b=0
+xrl1 cm outp gnd rppd w=6u l=1.2u b=0                   ; 52 ohm, sets the gain so codes 0 and 31 bracket the trim target on the extracted core
+xrl2 cm outn gnd rppd w=6u l=1.2u b=0
 xcm cm gnd cap_cmim w=20u l=20u                         ; 0.6 pF, holds cm for common-mode residue
 
 cw_in bin gnd 10f                                       ; estimated wire load
