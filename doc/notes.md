@@ -237,6 +237,12 @@ unless a bench is named.
   2.1 V runs did not finish within the bench's 30-minute limit on the shared machine, so these
   runs give no row value.
 
+- With main_amp and canceller extracted, the slow part at 27 C and 2.375 V reached only 9.93 dB at
+  code 31 (reach bench, reach_high -0.07 dB), because the extraction takes about 1.45 dB from
+  S21. The balun loads went from 40 to 52 ohm. S21 rose by only about 0.8 dB at slow and 1.1 dB
+  at fast, less than the load ratio, because the pair inputs load the balun outputs. The reach
+  bench then gave reach_high 0.74 dB at slow and 2.375 V and reach_low 1.08 dB at fast and
+  2.625 V, against 0.5 dB for both.
 - The sensor rows failed at the slow corner (cmp_out high 0.5 dB under the target at -40 C) and
   at the fast corner (low 0.5 dB over it at 85 C). The plan took the threshold amplitude to depend
   only on resistor ratios, because the detector law and I_PTAT*R_th both scale with V_T. That
