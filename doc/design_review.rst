@@ -296,13 +296,18 @@ by hand and ran no simulation.
      - v_bal parked at 0.5 vcc is 0.42 V under its working level at ss, 2.375 V, -40 C, which
        can add about 18 ns to the wake-up.
      - medium
-     - Open. A V_BE-tracking park level or about 0.58 vcc.
-     - wake bench at the slow corner (wake row).
+     - Not changed. An enable transient at the slow corner showed the PTAT core's mirror line,
+       loaded by the 1 mA balun tail feed, as the larger term. The feed now has its own diode on
+       the sink line. A park level of 0.55 vcc helped little in a block transient, and the balun
+       tail no longer parks on v_bal, so the level could still be raised.
+     - wake bench at the slow corner (wake row): 80.6 ns at 0.3 V and 84.6 ns at 2.1 V, within
+       the 100 ns row but over the plan's 80 ns.
    * - 18
      - The larger v_cas capacitor needs more slew current at enable to keep the 30 ns line
        budget at the slow corner.
      - low
-     - Open. More slew during the fast-start pulse.
+     - Not changed. With the mirror line mended the slow corner meets the wake row, and the
+       remaining time at 0.3 V is in the converter chain, not in v_cas.
      - wake bench at the slow corner.
    * - 19
      - After a supply ramp v_ce stays near 0.62 vcc for several microseconds, and no wake case
@@ -315,5 +320,8 @@ by hand and ran no simulation.
      - The reach rows are held at the aligned corners only, and a mixed crossing can move the
        gain by about 0.4 dB.
      - medium
-     - The reach bench belongs in the crossings run.
-     - Open: ``make crossings``, not run yet.
+     - The reach bench belongs in the crossings run. The balun loads went to 52 ohm, which left
+       0.74 dB (slow, 2.375 V) and 1.08 dB (fast, 2.625 V) beyond the aligned corners' rows,
+       against the 0.4 dB that a crossing may move.
+     - Open: ``make crossings`` includes the reach bench but was not run, listed in
+       ``signoff/pending``.
