@@ -320,8 +320,9 @@ by hand and ran no simulation.
      - The reach rows are held at the aligned corners only, and a mixed crossing can move the
        gain by about 0.4 dB.
      - medium
-     - The reach bench belongs in the crossings run. The balun loads went to 52 ohm, which left
-       0.74 dB (slow, 2.375 V) and 1.08 dB (fast, 2.625 V) beyond the aligned corners' rows,
-       against the 0.4 dB that a crossing may move.
+     - The reach bench belongs in the crossings run. With the balun loads at 52 ohm the aligned
+       corners give reach_high 0.74 dB (slow, 2.375 V) and reach_low 1.08 dB (fast, 2.625 V),
+       only 0.24 and 0.58 dB over the 0.5 dB rows, so a crossing that moves the gain by 0.4 dB
+       may still break reach_high.
      - Open: ``make crossings`` includes the reach bench but was not run, listed in
        ``signoff/pending``.
