@@ -354,6 +354,12 @@ slow gave 57.4 degrees for the least loop (reference loop, 2.1 V, code 31) and a
 sinks add 50 uA. The committed wake bench itself (signoff sim at tt, extracted) gave 62.7, 37.9 and 71.5 ns
 at 0.3, 1.2 and 2.1 V and 0.12 dB of overshoot.
 
+- After the balun parking and v_cas park level changes were merged with this one, the wake bench
+  at slow gave 80.6, 62.7 and 85.2 ns at 0.3, 1.2 and 2.1 V (extracted core), and 5.44 dB of
+  overshoot at 0.3 V. The envelope there shows nothing for the first 43 ns after en, then I_M
+  ahead of I_C for about 10 ns (the 5.4 dB peak), a null as I_C overtakes I_M, and the final
+  level from 81 ns. At 2.1 V the last 2 dB creep in between 65 and 85 ns.
+
 ## Second release: layout of main_amp and canceller
 
 - Magic's sg13_hv_nmos with the guard ring drew the ring's pSD too close to the tail gate ends
