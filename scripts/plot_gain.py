@@ -28,7 +28,7 @@ def main(argv):
     axes.set_ylabel("S21 at 5.2 GHz (dB)")
     axes.grid(True, linewidth=0.4)
     axes.legend()
-    axes.set_title("Gain against V_CTRL, schematic", fontsize=9)
+    axes.set_title("Gain against V_CTRL, extracted main_amp and canceller", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[1])
     return 0

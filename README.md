@@ -6,9 +6,8 @@ amplified by a differential CE-CB cascode into a 100 ohm load. A cross-coupled c
 driven from the same balun outputs, injects an antiphase current into the cascode's emitter
 nodes. V_CTRL moves current from the canceller tail to the main tail, so the output follows an
 exponential of V_CTRL and the gain in dB is linear in V_CTRL. The driver powers down between
-packets, and the specification asks for final gain within 100 ns of en, which the second release
-still misses. A diode detector and a latched
-comparator on the output let a 5-bit successive-approximation search trim the main bias at test.
+packets and reaches final gain within 100 ns of en. A diode detector and a latched comparator on
+the output let a 5-bit successive-approximation search trim the main bias at test.
 
 The feedforward-cancellation topology follows Kim, "Monolithic SiGe HBT Feedforward Variable Gain
 Amplifiers for 5 GHz Applications", ETRI Journal, 2006, Section II.
@@ -21,55 +20,58 @@ v_ctrl -> gain_ctrl -> I_M, I_C tails         en, cal, trim[4:0], cmp_clk -> lev
 
 ## Results
 
-The figures below come from the `.ci/run` of 23 December 2026 on a clean clone of the second
-release, with main_amp and canceller extracted from their layouts and every other block on the
+The figures below come from the `.ci/run` of 23 December 2026 on a clean clone of commit 629314d,
+with main_amp and canceller extracted from their layouts and every other block on the
 schematic, at trim code 16 with cal low. The tt column is 2.5 V and 27 C, and the worst of the
-three CI corners is given beside it. Open rows are listed in `signoff/pending` with their reasons.
+three CI corners is given beside it with its margin to the limit. Open rows are listed in
+`signoff/pending` with their reasons.
 
-| Figure | Bench | tt | Worst corner | Limit | Status |
-|---|---|---|---|---|---|
-| Maximum-gain S21 at 5.2 GHz (extracted) | ac | 9.87 dB | 8.53 dB (slow) | at least 6 dB | met |
-| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 25.51 dB (least sample) | 24.98 dB (fast) | at least 20 dB | met |
-| Control slope over the central 18 dB | ac | 57.6 mV/dB | 50.8 to 64.1 mV/dB | 45 to 85 mV/dB | met (slow from the rerun) |
-| dB-linearity error | ac | 0.125 dB | 0.235 dB (slow, rerun) | at most 1.5 dB | met (slow from the rerun) |
-| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 13.4 dB | 9.3 dB (slow) | at least 10 dB | missed at slow, pending |
-| Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db | | -1.84 dBm | at least -4 dBm | met |
-| Wake-up to within 0.5 dB | wake | 112.1 ns | 157.9 ns (slow) | at most 100 ns | missed, pending |
-| Largest overshoot after en (project stretch row) | wake | 3.99 dB | 5.16 dB (fast) | at most 1 dB | missed |
-| Supply power at maximum gain | supply | 67.5 mW | | at most 80 mW | met |
-| Power-down current at 85 C | supply | 1.88 uA | 2.20 uA (fast) | at most 5 uA | met |
-| Largest HBT collector-emitter voltage | stress | 1.505 V | | at most 1.5 V | missed, pending |
-| Whole circuit, power-down to gain | system | 9.17 dB | 7.39 dB (slow) | at least 6 dB | met |
-| Least mu, 0.1 to 20 GHz | stab | 1.182 | 1.182 (tt) | at least 1 | met at tt and fast |
-| Least loop phase margin, every loop, codes 0, 16, 31 | stab | 60.7 deg | 60.5 deg (fast) | at least 45 deg | met at tt and fast |
-| Bias start-up after a 1 us ramp | startup | 12.2 ns | 63.2 ns (slow) | at most 1000 ns | met |
-| Reach of code 0 under the trim target, 27 C (project row) | reach | 3.55 dB | 2.15 dB (fast, 2.625 V) | at least 0.5 dB | met |
-| Reach of code 31 over the trim target, 27 C (project row) | reach | 1.50 dB | -0.06 dB (slow, 2.375 V) | at least 0.5 dB | missed at slow, pending |
-| cmp_out 0.5 dB under the target (project row) | sensor | 0.00 V | 1.08 V (slow) | -0.05 to 0.1 V | missed at slow, pending |
-| cmp_out 0.5 dB over the target (project row) | sensor | 1.20 V | 0.00 V (fast) | at least 0.9 V | missed at fast, pending |
-| Input return loss (stretch, extracted) | ac | -28.1 dB | -22.2 dB (slow) | at most -10 dB | met |
-| Noise figure (stretch, estimated from .noise) | noise | 13.9 dB | 14.3 dB (fast) | at most 8 dB | missed |
+| Figure | Bench | tt | Worst corner | Limit | Margin | Status |
+|---|---|---|---|---|---|---|
+| Maximum-gain S21 at 5.2 GHz (extracted) | ac | 10.80 dB | 9.37 dB (slow) | at least 6 dB | 3.37 dB | slow sweep lost its operating point at 2.05 V, pending |
+| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 24.96 dB (least sample) | 24.46 dB (fast) | at least 20 dB | 4.46 dB | two slow samples gave no value (least of the other 28 is 25.36 dB), pending |
+| Control slope over the central 18 dB | ac | 57.6 mV/dB | 64.0 mV/dB (fast) | 45 to 85 mV/dB | 12.6 mV/dB | slow not measured, pending |
+| dB-linearity error | ac | 0.098 dB | 0.098 dB (tt) | at most 1.5 dB | 1.40 dB | slow not measured, pending |
+| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 14.13 dB | 9.86 dB (slow, from a `signoff sim` run) | at least 10 dB | -0.14 dB | missed at slow, pending |
+| Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db | | -1.71 dBm | at least -4 dBm | 2.29 dB | met |
+| Wake-up to within 0.5 dB (extracted) | wake | 71.7 ns | 85.2 ns (slow) | at most 100 ns | 14.8 ns | from `signoff sim` runs; the CI run timed out at 30 minutes, the bench now has 60 |
+| Largest overshoot after en (project stretch row) | wake | 0.11 dB | 5.44 dB (slow) | at most 1 dB | | missed |
+| Supply power at maximum gain | supply | 67.5 mW | | at most 80 mW | 12.5 mW | met |
+| Power-down current at 85 C | supply | 2.20 uA | 2.80 uA (fast) | at most 5 uA | 2.2 uA | met |
+| Largest HBT collector-emitter voltage | stress | 1.471 V | 1.491 V (slow) | at most 1.5 V | 9 mV | met |
+| Whole circuit, power-down to gain | system | 10.29 dB | 8.72 dB (slow) | at least 6 dB | 2.72 dB | met |
+| Least mu, 0.1 to 20 GHz | stab | 1.18 | 1.161 (slow) | at least 1 | 0.161 | met |
+| Least loop phase margin, every loop, codes 0, 16, 31 | stab | 60.6 deg | 57.4 deg (slow) | at least 45 deg | 12.4 deg | met |
+| Least loop phase margin at fast and -40 C (project row) | stab | | 60.8 deg | at least 45 deg | 15.8 deg | met |
+| Bias start-up after a 1 us ramp | startup | 0 ns | 50 ns (slow) | at most 1000 ns | 950 ns | met |
+| Reach of code 0 under the trim target, 27 C (project row) | reach | | 1.08 dB (fast, 2.625 V) | at least 0.5 dB | 0.58 dB | met |
+| Reach of code 31 over the trim target, 27 C (project row) | reach | | 0.74 dB (slow, 2.375 V) | at least 0.5 dB | 0.24 dB | met |
+| cmp_out 0.5 dB under the target (project row) | sensor | 0.00 V | 0.00 V | -0.05 to 0.1 V | | met at every corner |
+| cmp_out 0.5 dB over the target (project row) | sensor | 1.20 V | 1.08 V (slow) | at least 0.9 V | 0.18 V | met at every corner |
+| Input return loss (stretch, extracted) | ac | -28.2 dB | -32.4 dB (fast), slow not measured | at most -10 dB | 18.2 dB | met at tt and fast |
+| Noise figure (stretch, estimated from .noise) | noise | 13.5 dB | 13.9 dB (fast) | at most 8 dB | | missed |
 
 The drawn blocks pass their own configurations (signoff/main_amp.toml and
 signoff/canceller.toml): zero DRC errors, LVS matched, and each block's own row at the three
 corners. The planted layout fault (canceller collector wires swapped) is caught by LVS.
 
-The CI run's sign-off verdict was FAIL, not OPEN: the ac bench ran out of ngspice's data limit
-at the slow corner on the extracted netlist (now mended by keeping only the port vectors, and
-rerun at the slow corner alone by `signoff sim`: S21 8.53 dB, slope 50.8 mV/dB, dle 0.235 dB,
-common-mode margin 9.31 dB), one gcr mismatch sample and one stab deck at the slow corner
-gave no value, and rows missed in that run were added to the pending list after it. Nothing here
-is signed off. The whole `make test` took 3500 s of wall time and 351.8 CPU-minutes on 8 cores, well over the
-plan's 30 minutes, because the wake bench (about 18 CPU-minutes a corner), the stab bench (5 to 9 a corner
-plus its -40 C row) and the ac sweep on the extracted netlist dominate. That is over the 115
-CPU-minutes that the plan allows at this release, and it is listed in `signoff/pending`.
+The CI run's verdict for semper_drive was SIGNOFF FAIL, and `.ci/run` exited 2. The wake bench
+ran out of signoff's 30 minutes at every corner on the loaded machine, and the slow corner lost
+its operating point in the ac sweep (at 2.05 V) and in two gcr samples, with the PTAT core named
+each time, so the canceller fault could not be judged either. The wake bench now allows 60
+minutes, and the operating-point errors are listed in `signoff/pending`. The wake figures in
+the table come from `signoff sim` runs of the same cells (tt by the wake-up work before the
+parking changes were merged, slow after). The whole `make test` took 4144 s of wall time and
+483.9 CPU-minutes on 8 cores, far over the 115 CPU-minutes that the plan allows at this release,
+because every operating point of the macro costs about 2300 Newton iterations and the 5.2 GHz
+transients take 10 ps steps on the extracted core. Nothing here is signed off.
 
 ![S21 against V_CTRL at the three corners](doc/gain_vs_vctrl.png)
 
 The gain plot is made by `make plot` (`scripts/plot_gain.py`, which needs matplotlib) from the ac
-bench's sweeps of a signoff run, and still shows the first cut's schematic run. The wake
-envelope at each V_CTRL is drawn by `make plot-wake` from a wake bench run at typical on the
-schematic of the new converter, before the balun changes.
+bench's sweeps of a signoff run, and shows the CI run above (the slow sweep has no point at
+2.05 V, where it lost its operating point). The wake envelope at each V_CTRL is drawn by `make plot-wake` from
+a wake bench run at typical on the extracted core, before the parking changes were merged.
 
 ![Wake-up envelope at typical](doc/wake_envelope.png)
 
@@ -82,7 +84,7 @@ schematic of the new converter, before the balun changes.
 - **Balun.** rf_in is terminated by 50 ohm of rppd and AC-coupled to one base of an
   emitter-coupled npn13G2 pair. The other base is AC-grounded. The tail has only four emitters
   (1 mA each, 4:1 from a 1 mA reference in bias), because its collector capacitance sets how much
-  common mode the balun passes on. The collectors carry 40 ohm loads under a diode-connected
+  common mode the balun passes on. The collectors carry 52 ohm loads under a diode-connected
   npn13G2.
 - **Main pair and canceller.** Both CE pairs have 32 emitters a side and the same coupling
   (5 pF, 2 kohm to v_ce). The main pair's collectors go to the cascode emitters xp and xn, the
@@ -100,16 +102,20 @@ schematic of the new converter, before the balun changes.
   (20 + code)/36, and regulated lines for the cascode (2 V_BE + 0.25 V), the CE bases
   (V_BE + 0.45 V) and the balun bases (V_BE + 0.65 V). Every regulator and the converter's
   reference loop has its phase margin measured by double injection.
-- **Power-down.** One rppd string parks v_cas, v_ce and v_bal at 0.72, 0.40 and 0.50 of vcc, with
-  capacitors to vcc and gnd so that v_cas and v_bal follow a supply ramp. The balun tail is tied
-  to v_bal, so the balun pair sits at zero V_BE, and the balun's load diode is opened and its node
-  held on v_cas, because at nanoamps the diode would leave the collectors near vcc for the enable
-  edge.
+- **Power-down.** One rppd string parks v_cas, v_ce and v_bal at 0.75, 0.40 and 0.50 of vcc, with
+  capacitors to vcc and gnd so that v_cas and v_bal follow a supply ramp. The balun tail follows
+  v_bal through a 4 Mohm sink, one small-current V_BE under it. The balun's load diode is opened
+  and its node held on v_cas, because at nanoamps the diode would leave the collectors near vcc
+  for the enable edge. At disable these switches change over only once a sense device on the
+  tail base line sees the balun tail off, so the balun never draws its 4 mA from v_cas.
 - **Trim sensor.** With cal high, an AC-coupled full-wave HBT detector on the outputs and its
   replica feed an HBT preamplifier and a latch strobed by cmp_clk. cmp_out is high when the
-  output is above 89.9 mV a side, half a trim step over the -8 dBm target.
+  output is above 89.9 mV a side, half a trim step over the -8 dBm target. The replica's base
+  offset is a V_BE/R current through R_th, because the detector's output for a fixed amplitude
+  falls with temperature and a PTAT offset moved the trip point by -2.3 to +1.5 dB over
+  -40 to 85 C.
 
-S21 at code 16 sits about 1.3 dB over the 10.0 dB trim target at typical, because at 27 C the
+S21 at code 16 sits about 0.8 dB over the 10.0 dB trim target at typical (10.80 dB, extracted), because at 27 C the
 slow process at 2.375 V gains little above code 16 and needs the headroom. Codes 0 and 31 bracket
 the target at every process and supply (reach rows), and the search brings each part down to the
 detector threshold.
