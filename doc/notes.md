@@ -432,3 +432,19 @@ Every figure below was measured on the extraction of main_amp and canceller with
   cmp_out took its level at the first strobe after each. The level step now comes at 50 ns
   instead of 100 ns, each level is read over 15 ns (35 to 50 ns and 95 to 110 ns), and the run
   ends at 110 ns instead of 200 ns.
+
+## Second release: third CI run
+
+- The CI run of commit 629314d (clean clone, 8 cores) lost the operating point at the slow corner
+  at V_CTRL = 2.05 V in the ac sweep and in gcr mismatch samples 22 and 27, each time with
+  'timestep too small' in the transient operating point and the PTAT core's xq_unit named. The
+  30 gcr samples at slow had all converged (least 25.80 dB) before the balun tail feed, the
+  parking string and the balun changes were merged, and the ac sweep at slow had not been run to
+  2.05 V since. The cause is not found yet, and the three rows and the canceller fault stay open.
+- The same run stopped the wake bench at signoff's 30 minutes at all three corners. With eight
+  runs sharing the machine, each V_CTRL case took over 10 minutes of wall time, against about
+  5 minutes alone. The bench now allows 60 minutes, which has not been through CI yet.
+- make test took 4144 s of wall time and 483.9 CPU-minutes, more than the 351.8 of the run
+  before, although the ac, p1db, startup, system and sensor benches were cut. The stab decks now
+  run three at a time, which shortens the bench's wall time but not its CPU time.
+
