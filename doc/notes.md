@@ -447,4 +447,9 @@ Every figure below was measured on the extraction of main_amp and canceller with
 - make test took 4144 s of wall time and 483.9 CPU-minutes, more than the 351.8 of the run
   before, although the ac, p1db, startup, system and sensor benches were cut. The stab decks now
   run three at a time, which shortens the bench's wall time but not its CPU time.
+- In that run the largest VCE moved to the balun pair (xq2, 1.4913 V at slow, settled case with
+  the -8 dBm tone), from 1.43 V on the converter's xqa1 in the parking work before the merge.
+  The 52 ohm balun loads give the balun 0.8 to 1.1 dB more swing under the overdriving tone,
+  which leaves only 9 mV to the 1.5 V row. This was read from the stress bench's report of the
+  CI run, not from a plotted waveform.
 
