@@ -452,4 +452,18 @@ Every figure below was measured on the extraction of main_amp and canceller with
   The 52 ohm balun loads give the balun 0.8 to 1.1 dB more swing under the overdriving tone,
   which leaves only 9 mV to the 1.5 V row. This was read from the stress bench's report of the
   CI run, not from a plotted waveform.
+- The balun port list lost en_hb in the parking work, which moved the context of the planted
+  canceller fault's patch in the top level, so the patch no longer applied and the fault would
+  have planted nothing. The patch carries the new line, and a unit test now checks that every
+  fault patch still applies to the tree (and that a patch with stale context is refused).
+- The common-mode margin at slow (0.3 V) was tried with a resistor in series with the balun
+  tail in scratch AC runs of the whole macro: 9.86 dB without it, 9.35 dB at 20 ohm and 9.14 dB
+  at 40 ohm. The balun is already 29.8 dB balanced there, so the next step is the pairs' common
+  mode gain, not the balun. This is the second recorded attempt on the row.
+- Holding the fast-start one-shot's delay node with a PMOS from en_h, gated by the inverted
+  delay, was tried in a scratch copy of the ac bench at tt to give gmin stepping a stiff node.
+  The operating point then took 76,456 iterations instead of 2,345, so it was dropped.
+- signoff sim of the stab bench at tt also runs the fast-corner row's -40 C at tt, and there the
+  clamp search's DC sweep lost its operating point at V_CTRL = 1.96 V (PTAT core named). The CI
+  row itself is at fast and -40 C, where the bench gave 60.8 degrees.
 
