@@ -447,11 +447,13 @@ Every figure below was measured on the extraction of main_amp and canceller with
 - make test took 4144 s of wall time and 483.9 CPU-minutes, more than the 351.8 of the run
   before, although the ac, p1db, startup, system and sensor benches were cut. The stab decks now
   run three at a time, which shortens the bench's wall time but not its CPU time.
-- In that run the largest VCE moved to the balun pair (xq2, 1.4913 V at slow, settled case with
-  the -8 dBm tone), from 1.43 V on the converter's xqa1 in the parking work before the merge.
-  The 52 ohm balun loads give the balun 0.8 to 1.1 dB more swing under the overdriving tone,
-  which leaves only 9 mV to the 1.5 V row. This was read from the stress bench's report of the
-  CI run, not from a plotted waveform.
+- In that run the largest VCE moved to the balun pair (xq2, 1.4913 V at slow in the settled
+  case), from 1.43 V on the converter's xqa1 in the parking work before the merge. A rerun of
+  the CI run's settled deck with the nodes saved puts the peak at 50.8 ns, at the enable edge
+  and before the tone starts: the balun tail turns on about 30 ns after en at slow while cm
+  still sits on the parked v_cas level (1.8 V, now 0.75 vcc), and the collector-emitter
+  voltage spikes from 1.31 V to 1.49 V until cm falls to its working 1.5 V. Only 9 mV is left
+  to the 1.5 V row. In power-down xq2 holds 1.27 V. Not mended yet.
 - The balun port list lost en_hb in the parking work, which moved the context of the planted
   canceller fault's patch in the top level, so the patch no longer applied and the fault would
   have planted nothing. The patch carries the new line, and a unit test now checks that every
