@@ -63,6 +63,13 @@ xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4           ; short, keep
 * The gate on pair_e holds the xqb collector one Vsg above the pair emitters.
 xpf rem pair_e ir_b vcc sg13_hv_pmos w=56u l=0.7u ng=8
 xnr rem rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2                  ; unit, W/L = 10 at 100 uA
+* Above the knee xpf carries nothing, and rem floated: the operating point was lost there at
+* the slow corner. Two 4 Mohm bleeds pull rem to gnd once I_C is zero. They also take about
+* 0.4 uA from I_C, which puts a floor under the cancellation: at V_CTRL = 0.3 V the gain rises
+* by about 1.2 dB at slow and 0.9 dB at fast, so the output common mode stays 11 dB under the
+* differential at slow (cm_margin), for about 1 dB of gcr (AC of the whole macro, nominal).
+xbleedr1 rem gnd gnd rhigh w=0.5u l=1470u b=0                 ; 4 Mohm each, as the balun's xrsink
+xbleedr2 rem gnd gnd rhigh w=0.5u l=1470u b=0
 
 * FULL-SCALE FOLD
 * I_T reaches the main tail through a copy of the remainder fold and a PMOS mirror like the
