@@ -12,7 +12,8 @@ LIMITS = {
     "kit": "ihp-sg13g2",
     "models": {"no_liberty": "analog rows"},
     "spec": [
-        {"name": "gcr", "figure": "gcr.gcr_db", "min": 20, "unit": "dB", "samples": 30, "corners": ["tt"]},
+        {"name": "gcr", "figure": "gcr.gcr_db", "min": 20, "unit": "dB", "samples": 30, "corners": ["tt", "slow", "fast"]},
+        {"name": "power", "figure": "supply.power_mw", "max": 80, "unit": "mW", "corners": ["tt"]},
         {"name": "vce", "figure": "stress.vce_max_v", "max": 1.5, "unit": "V", "at": {"temp": 85}},
         {"name": "op1db", "figure": "p1db.op1db_dbm", "min": -4},
         {"name": "s11", "figure": "ac.s11_db", "max": -10, "stretch": True},
@@ -24,7 +25,7 @@ PROJECT = {"library": {"schematic": "cells/{cell}.sp"}, "cell": [{"name": "balun
 
 def test_rows_keep_crossing_benches_and_drop_corner_keys():
     kept = crossings.rows(LIMITS, {"spec": []})
-    assert [row["name"] for row in kept] == ["gcr", "vce"]
+    assert [row["name"] for row in kept] == ["gcr", "power", "vce"]
     assert all("samples" not in row and "corners" not in row and "at" not in row for row in kept)
 
 
@@ -48,9 +49,19 @@ def test_verdict_in_both_directions():
 def test_values_and_report():
     values = crossings.read_values(os.path.join(CASES, "crossing_values.csv"))
     assert values[("gcr", "slow_hot")] == "22.5"
-    text = crossings.report(crossings.rows(LIMITS, {"spec": []}), values, "cmd")
+    typical = crossings.typical_only(LIMITS, {"spec": []})
+    assert typical == {"power"}
+    text = crossings.report(crossings.rows(LIMITS, {"spec": []}), values, "cmd", typical)
     line = next(line for line in text.split("\n") if line.startswith("| gcr |"))
     assert "22.5 dB (met)" in line and "not measured" in line
+    held = {"vce": 85}
+    assert crossings.held_temperature(LIMITS, {"spec": []}) == held
+    text = crossings.report(crossings.rows(LIMITS, {"spec": []}), values, "cmd", typical, "abc", held, ["fast_cold: gone"])
+    line = next(line for line in text.split("\n") if line.startswith("| vce |"))
+    assert "1.45 V (met)" in line and "1.62 V (missed)" in line and "1.62 V (held at 85 C only)" in line
+    assert "- fast_cold: gone" in text and "Cells of commit abc." in text
+    line = next(line for line in text.split("\n") if line.startswith("| power |"))
+    assert "82.1 mW (typical only)" in line and "not measured" in line and "missed" not in line
 
 
 def test_missing_or_garbled_values_fail():
