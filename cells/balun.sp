@@ -53,9 +53,11 @@ xpdiode diode_base parked vcc vcc sg13_hv_pmos w=4u l=0.5u ; closes the diode fr
 * LOAD PARKING
 * At nanoamps the diode drops only 0.16 V, and the collectors then wait near vcc while the tail
 * pulls the emitters down at enable (1.87 V across the pair). In power-down the diode is opened
-* and cm is held on the parked cascode line, 0.75 vcc, near its working level.
+* and cm is held on the parked base line v_bal, 0.5 vcc, under its working level, so the
+* collectors rise to it behind the diode at enable. Held on the parked cascode line (0.75 vcc,
+* over its working level) cm was still high when the tail came on: 1.49 V across xq2 at slow.
 xpshort diode_base holding cm vcc sg13_hv_pmos w=2u l=0.5u
-xpcm cm holding v_cas vcc sg13_hv_pmos w=4u l=0.5u
+xpcm cm holding v_bal vcc sg13_hv_pmos w=4u l=0.5u
 xrl1 cm outp gnd rppd w=6u l=1.2u b=0                   ; 52 ohm, sets the gain so codes 0 and 31 bracket the trim target on the extracted core
 xrl2 cm outn gnd rppd w=6u l=1.2u b=0
 xcm cm gnd cap_cmim w=20u l=20u                         ; 0.6 pF, holds cm for common-mode residue

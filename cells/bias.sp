@@ -189,8 +189,9 @@ xm_park_ce_n v_ce en_hb park_ce gnd sg13_hv_nmos w=2u l=0.5u
 
 * PARKING CAPACITORS
 * Each ratio counts the external line load to gnd (v_cas 10 pF, v_ce and v_bal 5 pF), so the lines follow vcc while it ramps.
-* The balun load node is parked on v_cas too, so the up capacitor is 40.5 pF, split at the
-* 75 x 75 um that one MIM device may hold. v_cas parks at 0.75 vcc rather than 0.72, because at
+* The up capacitor on v_cas is 40.5 pF, split at the 75 x 75 um that one MIM device may hold.
+* It was sized while the balun load node (0.6 pF) was parked on v_cas too; that node now parks
+* on v_bal. v_cas parks at 0.75 vcc rather than 0.72, because at
 * -40 C it works at 0.86 vcc, and the main cascode saw 1.46 V at enable after a supply ramp while
 * the line was still slewing up.
 xc_cas_up1 v_cas vcc cap_cmim w=70u l=70u

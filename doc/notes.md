@@ -496,3 +496,23 @@ Every figure below was measured on the extraction of main_amp and canceller with
   of CPU against 968 s before, since no point falls through to the transient operating point;
   gcr at slow converged in all 30 samples, least 24.31 dB (sample 20), and at fast the least
   is 23.42 dB (sample 20), against 24.46 dB before the floor.
+
+## Second release: balun load parking moved to v_bal
+
+- The largest VCE of the last CI run was the balun's xq2 at the enable edge (1.4913 V at slow,
+  1.4706 V at tt, 1.4729 V at fast, settled case of the stress bench), over the 1.4 V that the
+  plan designs for. cm, the balun load node, was parked on v_cas at 0.75 vcc, above its working
+  level of vcc less one V_BE, and it was still there when the tail came on.
+- cm now parks on v_bal (0.5 vcc), under its working level; at enable the load diode lifts it
+  behind the collectors. Stress bench (signoff sim, extracted core): 1.3164 V at tt (balun no
+  longer the largest), 1.4367 V at slow (gain_ctrl's xqa1, settled case) and 1.4281 V at fast
+  (main cascode at disable, settled case). Supply bench at fast and 85 C: 2.72 uA in
+  power-down, against 2.80 uA before.
+- Wake bench at slow: 85.4 ns at 2.1 V (85.2 ns before), 76.9 ns at 0.3 V and 54.2 ns at
+  1.2 V (80.6 and 62.7 ns before). The balun now delivers signal about 3 ns earlier, before the
+  canceller's tail, so the overshoot at 0.3 V grew from 5.44 dB to 12.13 dB and settles by
+  62 ns without the null it passed through before; at 1.2 V it is 2.09 dB. The overshoot is a
+  stretch row of the project's own and was already missed; the binding vce_max row gains
+  54 mV of margin at slow, which is why the change is kept.
+- Still above the plan's 1.4 V at slow and fast: xqa1 in gain_ctrl's settled case and the main
+  cascode at disable, as before the balun work.
