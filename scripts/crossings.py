@@ -188,11 +188,18 @@ def main(argv):
         head = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
         with open(stamp, "w") as handle:
             handle.write(head.stdout.strip() or "unknown")
-        # One signoff run a crossing, so that a run that fails at one crossing keeps the others' figures.
+        # One signoff run a crossing, all at once and sharing the cores, so that a run that fails at
+        # one crossing keeps the others' figures.
+        share = str(max(1, int(cores) // len(CROSSINGS)))
+        started = []
         for crossing in CROSSINGS:
-            command = ["signoff", "sim", os.path.relpath(config, ROOT), *BENCHES, "-j", cores,
+            command = ["signoff", "sim", os.path.relpath(config, ROOT), *BENCHES, "-j", share,
                        "--out", os.path.relpath(os.path.join(out, crossing["name"]), ROOT), "--corner", crossing["name"]]
-            returncode = subprocess.run(command, cwd=ROOT).returncode or returncode
+            log = open(os.path.join(folder, f"{crossing['name']}.log"), "w")
+            started.append((subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log))
+        for process, log in started:
+            returncode = process.wait() or returncode
+            log.close()
     commit = open(stamp).read().strip() if os.path.exists(stamp) else "unknown"
     values, errors = {}, []
     for crossing in CROSSINGS:
