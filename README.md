@@ -20,7 +20,7 @@ v_ctrl -> gain_ctrl -> I_M, I_C tails         en, cal, trim[4:0], cmp_clk -> lev
 
 ## Results
 
-The figures below come from the `.ci/run` of 23 December 2026 on a clean clone of commit 629314d,
+The figures below come from the `.ci/run` of 24 December 2026 on a clean clone of commit 2d70da1,
 with main_amp and canceller extracted from their layouts and every other block on the
 schematic, at trim code 16 with cal low. The tt column is 2.5 V and 27 C, and the worst of the
 three CI corners is given beside it with its margin to the limit. Open rows are listed in
@@ -28,50 +28,52 @@ three CI corners is given beside it with its margin to the limit. Open rows are 
 
 | Figure | Bench | tt | Worst corner | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
-| Maximum-gain S21 at 5.2 GHz (extracted) | ac | 10.80 dB | 9.37 dB (slow) | at least 6 dB | 3.37 dB | slow sweep lost its operating point at 2.05 V, pending |
-| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 24.96 dB (least sample) | 24.46 dB (fast) | at least 20 dB | 4.46 dB | two slow samples gave no value (least of the other 28 is 25.36 dB), pending |
-| Control slope over the central 18 dB | ac | 57.6 mV/dB | 64.0 mV/dB (fast) | 45 to 85 mV/dB | 12.6 mV/dB | slow not measured, pending |
-| dB-linearity error | ac | 0.098 dB | 0.098 dB (tt) | at most 1.5 dB | 1.40 dB | slow not measured, pending |
-| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 14.13 dB | 9.86 dB (slow, from a `signoff sim` run) | at least 10 dB | -0.14 dB | missed at slow, pending |
+| Maximum-gain S21 at 5.2 GHz (extracted) | ac | 10.80 dB | 9.37 dB (slow) | at least 6 dB | 3.37 dB | met |
+| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 23.97 dB (least sample) | 23.42 dB (fast) | at least 20 dB | 3.42 dB | met |
+| Control slope over the central 18 dB | ac | 58.9 mV/dB | 65.6 mV/dB (fast), 52.1 mV/dB (slow) | 45 to 85 mV/dB | 7.1 mV/dB | met |
+| dB-linearity error | ac | 0.039 dB | 0.132 dB (slow) | at most 1.5 dB | 1.37 dB | met |
+| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 15.08 dB | 11.08 dB (slow) | at least 10 dB | 1.08 dB | met |
 | Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db | | -1.71 dBm | at least -4 dBm | 2.29 dB | met |
-| Wake-up to within 0.5 dB (extracted) | wake | 71.7 ns | 85.2 ns (slow) | at most 100 ns | 14.8 ns | from `signoff sim` runs; the CI run timed out at 30 minutes, the bench now has 60 |
-| Largest overshoot after en (project stretch row) | wake | 0.11 dB | 5.44 dB (slow) | at most 1 dB | | missed |
+| Wake-up to within 0.5 dB (extracted) | wake | 73.7 ns | 85.4 ns (slow) | at most 100 ns | 14.6 ns | met |
+| Largest overshoot after en (project stretch row) | wake | 8.11 dB | 12.13 dB (slow) | at most 1 dB | | missed |
 | Supply power at maximum gain | supply | 67.5 mW | | at most 80 mW | 12.5 mW | met |
-| Power-down current at 85 C | supply | 2.20 uA | 2.80 uA (fast) | at most 5 uA | 2.2 uA | met |
-| Largest HBT collector-emitter voltage | stress | 1.471 V | 1.491 V (slow) | at most 1.5 V | 9 mV | met |
-| Whole circuit, power-down to gain | system | 10.29 dB | 8.72 dB (slow) | at least 6 dB | 2.72 dB | met |
+| Power-down current at 85 C | supply | 2.15 uA | 2.72 uA (fast) | at most 5 uA | 2.28 uA | met |
+| Largest HBT collector-emitter voltage | stress | 1.316 V | 1.437 V (slow) | at most 1.5 V | 63 mV | met |
+| Whole circuit, power-down to gain | system | 10.29 dB | 8.71 dB (slow) | at least 6 dB | 2.71 dB | met |
 | Least mu, 0.1 to 20 GHz | stab | 1.18 | 1.161 (slow) | at least 1 | 0.161 | met |
 | Least loop phase margin, every loop, codes 0, 16, 31 | stab | 60.6 deg | 57.4 deg (slow) | at least 45 deg | 12.4 deg | met |
-| Least loop phase margin at fast and -40 C (project row) | stab | | 60.8 deg | at least 45 deg | 15.8 deg | met |
+| Least loop phase margin at fast and -40 C (project row) | stab | | no value in this run | at least 45 deg | | error, pending: a deck passed its 20-minute guard; 60.8 deg in the CI run of 629314d |
 | Bias start-up after a 1 us ramp | startup | 0 ns | 50 ns (slow) | at most 1000 ns | 950 ns | met |
-| Reach of code 0 under the trim target, 27 C (project row) | reach | | 1.08 dB (fast, 2.625 V) | at least 0.5 dB | 0.58 dB | met |
-| Reach of code 31 over the trim target, 27 C (project row) | reach | | 0.74 dB (slow, 2.375 V) | at least 0.5 dB | 0.24 dB | met |
+| Reach of code 0 under the trim target, 27 C (project row) | reach | 2.58 dB (2.625 V) | 1.08 dB (fast, 2.625 V) | at least 0.5 dB | 0.58 dB | met |
+| Reach of code 31 over the trim target, 27 C (project row) | reach | 2.38 dB (2.375 V) | 0.74 dB (slow, 2.375 V) | at least 0.5 dB | 0.24 dB | met |
 | cmp_out 0.5 dB under the target (project row) | sensor | 0.00 V | 0.00 V | -0.05 to 0.1 V | | met at every corner |
 | cmp_out 0.5 dB over the target (project row) | sensor | 1.20 V | 1.08 V (slow) | at least 0.9 V | 0.18 V | met at every corner |
-| Input return loss (stretch, extracted) | ac | -28.2 dB | -32.4 dB (fast), slow not measured | at most -10 dB | 18.2 dB | met at tt and fast |
+| Input return loss (stretch, extracted) | ac | -28.2 dB | -22.3 dB (slow) | at most -10 dB | 12.3 dB | met |
 | Noise figure (stretch, estimated from .noise) | noise | 13.5 dB | 13.9 dB (fast) | at most 8 dB | | missed |
 
 The drawn blocks pass their own configurations (signoff/main_amp.toml and
 signoff/canceller.toml): zero DRC errors, LVS matched, and each block's own row at the three
-corners. The planted layout fault (canceller collector wires swapped) is caught by LVS.
+corners. The planted layout fault (canceller collector wires swapped) is caught by LVS, and the
+planted top-level fault (canceller inputs in the same phase) is caught by the gcr row.
 
-The CI run's verdict for semper_drive was SIGNOFF FAIL, and `.ci/run` exited 2. The wake bench
-ran out of signoff's 30 minutes at every corner on the loaded machine, and the slow corner lost
-its operating point in the ac sweep (at 2.05 V) and in two gcr samples, with the PTAT core named
-each time, so the canceller fault could not be judged either. The wake bench now allows 60
-minutes, and the operating-point errors are listed in `signoff/pending`. The wake figures in
-the table come from `signoff sim` runs of the same cells (tt by the wake-up work before the
-parking changes were merged, slow after). The whole `make test` took 4144 s of wall time and
-483.9 CPU-minutes on 8 cores, far over the 115 CPU-minutes that the plan allows at this release,
-because every operating point of the macro costs about 2300 Newton iterations and the 5.2 GHz
-transients take 10 ps steps on the extracted core. Nothing here is signed off.
+The CI run's verdict for semper_drive was SIGNOFF FAIL, because one row failed that was not yet
+in `signoff/pending`: the stab deck at fast and -40 C, V_CTRL = 2.1 V, passed the bench's
+20-minute guard while `make crossings` ran beside the CI run. That row is now listed, with the
+nine rows of the trim release, so the same failures give SIGNOFF OPEN. The whole `make test`
+took 4503 s of wall time and 408.6 CPU-minutes on 8 cores, far over the 115 CPU-minutes that the
+plan allows at this release, because every operating point of the macro costs about 2000
+Newton iterations and the 5.2 GHz transients take 10 ps steps on the extracted core. On a
+2-core machine it would not fit in CI's 120 minutes. Nothing here is signed off.
+
+The crossings of the plan are run by `make crossings` (scripts/crossings.py, outside CI) into
+the generated table doc/crossings.md.
 
 ![S21 against V_CTRL at the three corners](doc/gain_vs_vctrl.png)
 
 The gain plot is made by `make plot` (`scripts/plot_gain.py`, which needs matplotlib) from the ac
-bench's sweeps of a signoff run, and shows the CI run above (the slow sweep has no point at
-2.05 V, where it lost its operating point). The wake envelope at each V_CTRL is drawn by `make plot-wake` from
-a wake bench run at typical on the extracted core, before the parking changes were merged.
+bench's sweeps of a signoff run, and shows the CI run above. The wake envelope at each V_CTRL is
+drawn by `scripts/plot_wake.py` (what `make plot-wake` runs on a local wake run) from the wake
+bench at typical of the same CI run, extracted core.
 
 ![Wake-up envelope at typical](doc/wake_envelope.png)
 

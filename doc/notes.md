@@ -516,3 +516,34 @@ Every figure below was measured on the extraction of main_amp and canceller with
   54 mV of margin at slow, which is why the change is kept.
 - Still above the plan's 1.4 V at slow and fast: xqa1 in gain_ctrl's settled case and the main
   cascode at disable, as before the balun work.
+
+## Second release: fourth CI run and the crossings
+
+- The CI run of 2d70da1 (clean clone, empty HOME, 8 cores, with `make crossings` running beside it
+  at nice 19) met every CI-corner row of this release except one: the stab bench at fast and
+  -40 C gave no value, because its deck at V_CTRL = 2.1 V and code 16 passed the 20-minute guard
+  in scripts/stab.py. That deck pays twelve operating points, and above the knee at fast and
+  cold each one falls through gmin and source stepping to the transient operating point, with
+  gain_ctrl's xqb in deep saturation (VCE about 60 mV in a scratch transient operating point of
+  the reach deck at fast_cold, code 31). The same saturation lost the reach bench's operating
+  point at code 31 at fast_cold in the first crossings run. The row is listed in
+  signoff/pending. A clamp that keeps xqb out of deep saturation without letting xpf conduct
+  above the knee is the next step; a Schottky clamp from base_b to ir_b would hold ir_b near
+  pair_e + 0.4 to 0.55 V, too close to xpf's threshold at -40 C, so it was not tried.
+- The first crossings run (cells of b0ca741, before the balun parking change) gave vce_max
+  1.5916 V at fast_cold from that run's own log (balun pair at enable, cm parked on v_cas at
+  0.75 vcc), and the stress ramp case stopped with 'timestep too small' at slow_hot. With cm
+  parked on v_bal, signoff sim of the stress bench at the same crossings gave 1.3668 V at
+  fast_cold and 1.2631 V at slow_hot, with the ramp case running through.
+- That run also showed that signoff drops a row from values.csv when any corner's run fails, so
+  vce_max and both reach rows read 'not measured' at every crossing. scripts/crossings.py now
+  runs one signoff run a crossing (all five at once), marks the power row as typical only and
+  judges rows with one temperature only at crossings at that temperature, and names the commit
+  of the cells.
+- CPU: 408.6 CPU-minutes and 4503 s of wall time for `make test` (483.9 and 4144 s before), with
+  the crossings sharing the machine. The ac sweep at slow took 515 s of CPU against 968 s, since
+  no point falls through to the transient operating point now. Scratch runs on one operating
+  point at tt and 1.2 V with nodesets from the exact solution (HBT temperature went to NaN from
+  the unset internal nodes, 2458 iterations), a transient operating point alone (wrong DC state
+  at zero-current nodes), rshunt 1e10 and 1e12, itl2 = 200, gminfactor = 3 and noopiter gave
+  1633 to 4008 iterations against 1734, so none is used.
