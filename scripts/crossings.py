@@ -75,6 +75,16 @@ def held_temperature(limits, project):
     return held
 
 
+def merge_rerun(values, later, where):
+    """Fill the figures at one crossing that have no value from a later run; return the rows filled."""
+    filled = []
+    for (row, place), text in sorted(later.items()):
+        if place == where and text not in ("", None) and values.get((row, place), "") in ("", None):
+            values[(row, place)] = text
+            filled.append(row)
+    return filled
+
+
 def configuration(limits, project):
     """A configuration of kind models with the crossings as its corners and the project's cells and benches."""
     corners = []
@@ -154,7 +164,7 @@ def report(rows_kept, values, command, typical=frozenset(), commit="unknown", he
             cells.append(f"{float(text):.4g} {row.get('unit', '')} ({state})".replace("  ", " ") if text else state)
         lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
     if errors:
-        lines += ["", "Runs that gave no figures:", ""] + [f"- {error}" for error in errors]
+        lines += ["", "Runs that gave no figures, and figures taken from later runs:", ""] + [f"- {error}" for error in errors]
     lines += ["", f"Command: `{command}`", ""]
     return "\n".join(lines)
 
@@ -202,6 +212,7 @@ def main(argv):
             log.close()
     commit = open(stamp).read().strip() if os.path.exists(stamp) else "unknown"
     values, errors = {}, []
+    reruns = []
     for crossing in CROSSINGS:
         try:
             found = read_values(os.path.join(out, crossing["name"], "spec", "values.csv"))
@@ -209,11 +220,19 @@ def main(argv):
             errors.append(f"{crossing['name']}: {error}")
             continue
         values.update({key: text for key, text in found.items() if key[1] == crossing["name"]})
+        # A later run of some benches at one crossing, in run/CROSSING.rerun, fills the figures
+        # that the full run left without a value (a time-out on a loaded machine, say).
+        later = os.path.join(out, crossing["name"] + ".rerun", "spec", "values.csv")
+        if os.path.exists(later):
+            filled = merge_rerun(values, read_values(later), crossing["name"])
+            reruns.append(f"{crossing['name']}: {', '.join(filled) if filled else 'nothing'} from a later run of some benches")
+    failed = bool(errors)
+    errors += reruns
     shown = "signoff sim build/crossings/crossings.toml " + " ".join(BENCHES) + " --corner CROSSING, once a crossing"
     with open(os.path.join(ROOT, "doc", "crossings.md"), "w") as handle:
         handle.write(report(rows(limits, project), values, shown, typical_only(limits, project), commit,
                             held_temperature(limits, project), errors))
-    return returncode or (1 if errors else 0)
+    return returncode or (1 if failed else 0)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -71,3 +71,11 @@ def test_missing_or_garbled_values_fail():
         crossings.read_values(os.path.join(CASES, "crossing_values_garbled.csv"))
     with pytest.raises(crossings.CrossingError):
         crossings.rows({"spec": [{"name": "x", "figure": "p1db.op1db_dbm"}]}, {"spec": []})
+
+
+def test_rerun_fills_only_missing_figures():
+    values = {("gcr", "slow_hot"): "22.5", ("gcr", "fast_cold"): "", ("vce", "fast_cold"): "1.4"}
+    later = {("gcr", "slow_hot"): "30", ("gcr", "fast_cold"): "25.1", ("vce", "fast_cold"): "1.9", ("gcr", "tt"): "9"}
+    assert crossings.merge_rerun(values, later, "fast_cold") == ["gcr"]
+    assert values[("gcr", "slow_hot")] == "22.5" and values[("gcr", "fast_cold")] == "25.1"
+    assert values[("vce", "fast_cold")] == "1.4" and ("gcr", "tt") not in values
