@@ -19,11 +19,11 @@ Cells of commit 60749ce.
 
 | Row | Limit | slow_hot | fast_cold | fast_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|---|---|
-| s21_max | at least 6 dB | not measured | not measured | not measured | not measured | not measured |
-| gcr | at least 20 dB | not measured | not measured | not measured | not measured | not measured |
-| slope | at least 45 and at most 85 mV/dB | not measured | not measured | not measured | not measured | not measured |
-| dle | at most 1.5 dB | not measured | not measured | not measured | not measured | not measured |
-| wake | at most 100 ns | not measured | not measured | not measured | not measured | not measured |
+| s21_max | at least 6 dB | 8.609 dB (met) | 12.97 dB (met) | 11.77 dB (met) | 9.334 dB (met) | 12.16 dB (met) |
+| gcr | at least 20 dB | 27.23 dB (met) | 29.35 dB (met) | 24.54 dB (met) | 27.48 dB (met) | 28.92 dB (met) |
+| slope | at least 45 and at most 85 mV/dB | 59 mV/dB (met) | 59.48 mV/dB (met) | 64 mV/dB (met) | 61.4 mV/dB (met) | 57.34 mV/dB (met) |
+| dle | at most 1.5 dB | 0.1182 dB (met) | 0.0496 dB (met) | 0.0254 dB (met) | 0.0629 dB (met) | 0.0036 dB (met) |
+| wake | at most 100 ns | 89.42 ns (met) | 66.92 ns (met) | 60.58 ns (met) | 73.46 ns (met) | 73.85 ns (met) |
 | power | at most 80 mW | 64.46 mW (typical only) | 65.69 mW (typical only) | 82.1 mW (typical only) | 73.02 mW (typical only) | 63.07 mW (typical only) |
 | pd_current | at most 5 uA | 1.765 uA (met) | 2.349 uA (held at 85 C only) | 2.479 uA (met) | 2.238 uA (held at 85 C only) | 1.869 uA (held at 85 C only) |
 | vce_max | at most 1.5 V | 1.263 V (met) | 1.367 V (met) | 1.261 V (met) | 1.327 V (met) | 1.315 V (met) |
@@ -32,9 +32,17 @@ Cells of commit 60749ce.
 | startup | at most 1000 ns | 52.21 ns (met) | 0 ns (met) | 28.21 ns (met) | 36.21 ns (met) | 0 ns (met) |
 | sensor_below | at least -0.05 and at most 0.1 V | 1.406e-08 V (met) | 1.903e-12 V (met) | 7.004e-08 V (met) | 1.004e-10 V (met) | 1.321e-09 V (met) |
 | sensor_above | at least 0.9 V | 1.08 V (met) | 1.32 V (met) | 1.32 V (met) | 1.2 V (met) | 1.2 V (met) |
-| cm_margin | at least 10 dB | not measured | not measured | not measured | not measured | not measured |
+| cm_margin | at least 10 dB | 12.06 dB (met) | 18.91 dB (met) | 20.6 dB (met) | 15.19 dB (met) | 15.48 dB (met) |
 | reach_low | at least 0.5 dB | 4.756 dB (held at 27 C only) | 0.7109 dB (held at 27 C only) | 1.74 dB (held at 27 C only) | 3.93 dB (met) | 1.639 dB (met) |
 | reach_high | at least 0.5 dB | 0.1198 dB (held at 27 C only) | 4.832 dB (held at 27 C only) | 3.45 dB (held at 27 C only) | 0.8649 dB (met) | 4.094 dB (met) |
 | loop_stability_fast_cold | at least 45 deg | 63.47 deg (held at -40 C only) | not measured | 58.3 deg (held at -40 C only) | 65.34 deg (held at -40 C only) | 56.59 deg (held at -40 C only) |
+
+Runs that gave no figures, and figures taken from later runs:
+
+- slow_hot: cm_margin, dle, gcr, s21_max, slope, wake from a later run of some benches
+- fast_cold: cm_margin, dle, gcr, s21_max, slope, wake from a later run of some benches
+- fast_hot_low: cm_margin, dle, gcr, s21_max, slope, wake from a later run of some benches
+- slow_mos_fast_passives: cm_margin, dle, gcr, s21_max, slope, wake from a later run of some benches
+- fast_mos_slow_passives: cm_margin, dle, gcr, s21_max, slope, wake from a later run of some benches
 
 Command: `signoff sim build/crossings/crossings.toml gcr ac reach wake stress supply startup sensor stab --corner CROSSING, once a crossing`

@@ -547,3 +547,9 @@ Every figure below was measured on the extraction of main_amp and canceller with
   the unset internal nodes, 2458 iterations), a transient operating point alone (wrong DC state
   at zero-current nodes), rshunt 1e10 and 1e12, itl2 = 200, gminfactor = 3 and noopiter gave
   1633 to 4008 iterations against 1734, so none is used.
+- The second crossings run (cells of 60749ce) shared the machine with the CI run and lost ac,
+  gcr, wake and the fast_cold stab to signoff's time limits. ac, gcr and wake were run again at
+  each crossing on the idle machine and fill the table. Every row is met where the
+  specification holds it; the wake at slow_hot is 89.4 ns (87.7 ns in the first run, before the
+  balun parking change), and reach_high at slow_hot, 0.12 dB, is at 85 C, outside the row's 27 C.
+  The stab rows at fast_cold are not measured.
