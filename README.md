@@ -59,7 +59,8 @@ planted top-level fault (canceller inputs in the same phase) is caught by the gc
 The CI run's verdict for semper_drive was SIGNOFF FAIL, because one row failed that was not yet
 in `signoff/pending`: the stab deck at fast and -40 C, V_CTRL = 2.1 V, passed the bench's
 20-minute guard while `make crossings` ran beside the CI run. That row is now listed, with the
-nine rows of the trim release, so the same failures give SIGNOFF OPEN. The whole `make test`
+nine rows of the trim release, so the same failures should give SIGNOFF OPEN; no finished CI run
+has shown that yet. The whole `make test`
 took 4503 s of wall time and 408.6 CPU-minutes on 8 cores, far over the 115 CPU-minutes that the
 plan allows at this release, because every operating point of the macro costs about 2000
 Newton iterations and the 5.2 GHz transients take 10 ps steps on the extracted core. On a

@@ -553,3 +553,12 @@ Every figure below was measured on the extraction of main_amp and canceller with
   specification holds it; the wake at slow_hot is 89.4 ns (87.7 ns in the first run, before the
   balun parking change), and reach_high at slow_hot, 0.12 dB, is at 85 C, outside the row's 27 C.
   The stab rows at fast_cold are not measured.
+- In the second crossings run the reach bench converged at fast_cold at code 31 (4.83 dB, at
+  -40 C, outside the row's 27 C). The later runs that fill the table were
+  `signoff sim build/crossings/crossings.toml ac gcr wake -j 3 --out build/crossings/run/CROSSING.rerun --corner CROSSING`,
+  one for each crossing, on the cells of 60749ce.
+- Waveforms looked at for this release's last changes: the gain against V_CTRL at the three
+  corners, the wake envelope at slow before and after the balun parking change and at tt and
+  fast from the CI run. The stress figures after the parking change were read per device and
+  case from the bench's logs; the VCE and supply-current waveforms through power-down were not
+  plotted after that change.
