@@ -7,23 +7,35 @@ ren en_src en 1k
 
 .control
 set num_threads=1
-* Only the ports are kept, and each point's plot is dropped, because the extracted netlist made
-* the sweep's plots outgrow ngspice's data limit at the slow corner.
-save v(out_p) v(out_n) v(rf_in)
+
+* CONDITIONS
+* The DC sweep solves each V_CTRL once, cold at its first point and carried from point to point
+* after that. Each AC point then starts Newton from every circuit node of its own sweep point,
+* with the parked sensor HBTs off, and takes about 13 iterations instead of a cold solve.
+dc vctrl 0.3 2.1 0.05
+rusage totiter
+set filetype=ascii
+write ac_points.raw
+shell python3 $ROOT/scripts/nodeset.py raw run.sp ac_points.raw ac_point --off
+destroy all
 
 * CONTROL SWEEP, 37 POINTS
-* Every AC point pays a full operating point, so the sweep takes 50 mV steps. Return loss and
-* maximum gain come from the point at 2.1 V, and the common-mode margin is the least of the
-* points at 0.3, 1.2 and 2.1 V. Counters live in the const plot, because every analysis opens a
-* plot of its own.
+* Return loss and maximum gain come from the point at 2.1 V, and the common-mode margin is the
+* least of the points at 0.3, 1.2 and 2.1 V. Only the ports are kept, and each point's plot is
+* dropped, because the extracted netlist made the plots outgrow ngspice's data limit. Counters
+* live in the const plot, because every analysis opens a plot of its own.
 echo vctrl s21 > ac_sweep.txt
 setplot const
 let cm_margin_db = 1000
+let seeded_iterations = 0
 let point = 0
 while point < 37
   let vc = 0.3 + point*0.05
   set control = "$&vc"
+  set index = "$&point"
+  source ac_point_$index
   alter vctrl dc = $control
+  save v(out_p) v(out_n) v(rf_in)
   ac lin 1 5.2e9 5.2e9
   let gain = db(sqrt(2)*(v(out_p)-v(out_n)))
   echo $control $&gain >> ac_sweep.txt
@@ -32,6 +44,7 @@ while point < 37
   set gain = "$&gain"
   set s11 = "$&s11"
   set margin = "$&margin"
+  rusage totiter
   setplot const
   if point = 0 or point = 18 or point = 36
     echo common-mode margin at $control V: $margin dB
@@ -45,6 +58,7 @@ while point < 37
     print s21_max_db s11_db
   end
   destroy all
+  remcirc
   let point = point + 1
 end
 print cm_margin_db

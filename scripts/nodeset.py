@@ -11,7 +11,8 @@ help, so every circuit node must be in the file.
     python3 nodeset.py ic RUN_SP IC_FILE STAGE_SP [--off]
     python3 nodeset.py raw RUN_SP RAW_FILE STAGE_PREFIX [--off]
 
-The raw form writes STAGE_PREFIX_K.sp for every point K of the sweep. --off adds a control block
+The raw form writes STAGE_PREFIX_K for every point K of the sweep (no extension, because
+ngspice would read a dot after $K as part of the variable's name). --off adds a control block
 that starts the parked sensor HBTs off, for runs with cal low.
 """
 
@@ -25,6 +26,7 @@ import sys
 PARKED_CELLS = ("detector", "comparator")
 PARKED_MAX_NX = 3
 KIT_HBT = "npn13g2"
+SWEEPS = ("v-sweep", "i-sweep", "temp-sweep", "res-sweep")
 
 
 class NodesetError(Exception):
@@ -182,10 +184,9 @@ def read_raw(path):
         values = {}
         for name, value in zip(names, point):
             match = re.fullmatch(r"v\(([^)]+)\)", name)
-            if match:
-                values[match.group(1)] = value
-            elif "#" not in name and "(" not in name and name not in ("v-sweep", "i-sweep", "temp-sweep", "res-sweep"):
-                values[name] = value
+            node = match.group(1) if match else name
+            if "#" not in node and "(" not in node and node not in SWEEPS:
+                values[node] = value
         voltages.append(values)
     return voltages
 
@@ -210,7 +211,8 @@ def stage_text(run_lines, values, paths, parked):
     nodes = {node: value for node, value in values.items() if circuit_node(node, paths) and node not in ("0", "gnd")}
     if not nodes:
         raise NodesetError("no circuit node in the solution")
-    lines = circuit + [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
+    # KLU cannot add the matrix entries that a nodeset needs, so the seeded circuit goes back to Sparse
+    lines = circuit + [".option sparse"] + [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
     if parked:
         lines += [".control"] + [f"alter @{device}[off] = 1" for device in parked] + [".endc"]
     return "\n".join(lines + [".end", ""]), len(nodes)
@@ -235,8 +237,8 @@ def main(argv):
         else:
             for index, values in enumerate(read_raw(solution)):
                 text, count = stage_text(run_lines, values, paths, parked)
-                open(f"{target}_{index}.sp", "w").write(text)
-            print(f"nodeset: {count} circuit nodes at each of {index + 1} points into {target}_K.sp")
+                open(f"{target}_{index}", "w").write(text)
+            print(f"nodeset: {count} circuit nodes at each of {index + 1} points into {target}_K")
     except (NodesetError, OSError, ValueError) as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
