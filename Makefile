@@ -62,5 +62,5 @@ layout-png: layout
 
 # Output envelope after en at each V_CTRL, from the last wake run at typical.
 plot-wake:
-	python3 scripts/plot_wake.py doc/wake_envelope.png build/signoff/semper_drive.sim.wake/spec/wake/tt 10e-9 \
+	python3 scripts/plot_wake.py doc/wake_envelope.png build/signoff/semper_drive.sim.wake/spec/wake/tt 2e-9 \
 	  "Wake-up from power-down at typical, extracted core"

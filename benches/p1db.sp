@@ -11,11 +11,23 @@ set wr_singlescale
 set wr_vecnames
 alter vctrl dc = 2.1
 
+* CONDITION
+* The tone is zero at the operating point whatever its amplitude, so every point of the sweep
+* shares one. It is solved once, and each transient starts Newton from its circuit nodes with the
+* parked sensor HBTs off.
+op
+rusage totiter
+wrnodev p1db_op.ic
+shell python3 $ROOT/scripts/nodeset.py ic run.sp p1db_op.ic p1db_seeded.sp --off
+destroy all
+source p1db_seeded.sp
+alter vctrl dc = 2.1
+
 * INPUT SWEEP, -30 DBM, THEN FROM -20 DBM UP IN 1 DB STEPS
 * Each point is a short transient from the operating point. The fundamental is taken over the
-* last six whole cycles, after the coupling networks have settled. Every point pays an operating
-* point of its own, so the points from -29 to -21 dBm, 10 dB or more under compression, are left
-* out, and the sweep stops at the first point whose gain lies 1.5 dB under the gain at -30 dBm.
+* last six whole cycles, after the coupling networks have settled. The points from -29 to -21 dBm,
+* 10 dB or more under compression, are left out, and the sweep stops at the first point whose gain
+* lies 1.5 dB under the gain at -30 dBm.
 * rfmeas.py reads compression from the first point past 1 dB and fails if the sweep never
 * reaches it.
 setplot const
@@ -51,5 +63,6 @@ while sweeping > 0
     let sweeping = 0
   end
 end
+rusage totiter
 .endc
 .end

@@ -29,5 +29,6 @@ let s21_code31_db = db(sqrt(2)*(v(out_p)-v(out_n)))
 print s21_code31_db
 let reach_high_db = s21_code31_db - 10.0
 print reach_high_db
+rusage totiter
 .endc
 .end

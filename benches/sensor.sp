@@ -15,6 +15,18 @@ ren en_src en 1k
 
 .control
 set num_threads=1
+
+* CONDITION
+* Every analysis here shares one operating point: cal and en high, V_CTRL 2.1 V, code 16, and a
+* tone whose value at the operating point is zero whatever its amplitude. It is solved once and
+* the analyses start Newton from its circuit nodes. The sensor HBTs conduct, so none is held off.
+op
+rusage totiter
+wrnodev sensor_op.ic
+shell python3 $ROOT/scripts/nodeset.py ic run.sp sensor_op.ic sensor_seeded.sp
+destroy all
+source sensor_seeded.sp
+
 save v(out_p) v(out_n) v(cmp_out)
 ac lin 1 5.2e9 5.2e9
 let s21_db = db(sqrt(2)*(v(out_p)-v(out_n)))
@@ -68,5 +80,6 @@ print out_low_db out_high_db
 meas tran cmp_low_v avg v(cmp_out) from=35n to=50n
 meas tran cmp_high_v avg v(cmp_out) from=95n to=110n
 wrdata sensor_wave v(cmp_out) vd
+rusage totiter
 .endc
 .end

@@ -18,5 +18,6 @@ alter @vvcc[pwl] = [ 0 0 1u $&supply ]
 tran 1n 1.5u
 let probe = v(xdut.xbias.core_emitter)
 wrdata startup.txt probe
+rusage totiter
 .endc
 .end

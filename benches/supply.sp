@@ -36,5 +36,6 @@ if pd_high_ua > pd_ua
   let pd_ua = pd_high_ua
 end
 print pd_ua
+rusage totiter
 .endc
 .end
