@@ -13,7 +13,7 @@ set num_threads=1
 * after that. Each AC point then starts Newton from every circuit node of its own sweep point,
 * with the parked sensor HBTs off, and takes about 13 iterations instead of a cold solve.
 dc vctrl 0.3 2.1 0.05
-rusage totiter
+rusage totiter tranpoints
 set filetype=ascii
 write ac_points.raw
 shell python3 $ROOT/scripts/nodeset.py raw run.sp ac_points.raw ac_point --off
@@ -44,7 +44,7 @@ while point < 37
   set gain = "$&gain"
   set s11 = "$&s11"
   set margin = "$&margin"
-  rusage totiter
+  rusage totiter tranpoints
   setplot const
   if point = 0 or point = 18 or point = 36
     echo common-mode margin at $control V: $margin dB
@@ -62,5 +62,6 @@ while point < 37
   let point = point + 1
 end
 print cm_margin_db
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

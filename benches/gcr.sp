@@ -16,6 +16,7 @@ ac lin 1 5.2e9 5.2e9
 let bottom = db(sqrt(2)*(v(out_p)-v(out_n)))
 let gcr_db = $top - bottom
 print gcr_db
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

@@ -16,6 +16,7 @@ noise v(out_p,out_n) vs lin 1 5.2e9 5.2e9
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

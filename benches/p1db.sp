@@ -16,7 +16,7 @@ alter vctrl dc = 2.1
 * shares one. It is solved once, and each transient starts Newton from its circuit nodes with the
 * parked sensor HBTs off.
 op
-rusage totiter
+rusage totiter tranpoints
 wrnodev p1db_op.ic
 shell python3 $ROOT/scripts/nodeset.py ic run.sp p1db_op.ic p1db_seeded.sp --off
 destroy all
@@ -63,6 +63,7 @@ while sweeping > 0
     let sweeping = 0
   end
 end
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

@@ -29,6 +29,7 @@ let s21_code31_db = db(sqrt(2)*(v(out_p)-v(out_n)))
 print s21_code31_db
 let reach_high_db = s21_code31_db - 10.0
 print reach_high_db
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

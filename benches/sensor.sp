@@ -21,7 +21,7 @@ set num_threads=1
 * tone whose value at the operating point is zero whatever its amplitude. It is solved once and
 * the analyses start Newton from its circuit nodes. The sensor HBTs conduct, so none is held off.
 op
-rusage totiter
+rusage totiter tranpoints
 wrnodev sensor_op.ic
 shell python3 $ROOT/scripts/nodeset.py ic run.sp sensor_op.ic sensor_seeded.sp
 destroy all
@@ -80,6 +80,7 @@ print out_low_db out_high_db
 meas tran cmp_low_v avg v(cmp_out) from=35n to=50n
 meas tran cmp_high_v avg v(cmp_out) from=95n to=110n
 wrdata sensor_wave v(cmp_out) vd
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

@@ -18,6 +18,7 @@ alter @vvcc[pwl] = [ 0 0 1u $&supply ]
 tran 1n 1.5u
 let probe = v(xdut.xbias.core_emitter)
 wrdata startup.txt probe
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

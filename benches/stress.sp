@@ -40,7 +40,7 @@ set num_threads=1
 * RUN
 let supply_end_ua = -1e6*ivcc_end
 print supply_end_ua
-rusage totiter
+rusage totiter tranpoints
 * HBT PROBES
 .endc
 .end

@@ -36,6 +36,7 @@ if pd_high_ua > pd_ua
   let pd_ua = pd_high_ua
 end
 print pd_ua
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

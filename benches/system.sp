@@ -18,6 +18,7 @@ let vd = v(out_p) - v(out_n)
 wrdata system_out.txt vd
 let source_amplitude = sqrt(8*50*1e-3*10^(-18/10))
 echo $&source_amplitude > system_source.txt
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

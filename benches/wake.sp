@@ -29,7 +29,8 @@ foreach vc 0.3 1.2 2.1
   tran 2p 122n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_run_$vc vd
-  rusage totiter
+  rusage totiter tranpoints
 end
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

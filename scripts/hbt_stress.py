@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -196,6 +197,8 @@ def main():
     for case, _, output in runs:
         for name, value in re.findall(r"(?m)^(\w+_ua) = (\S+)", output):
             print(f"{name}_{case} = {float(value):.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

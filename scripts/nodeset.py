@@ -4,9 +4,10 @@ ngspice solves every ac, noise and tran operating point from scratch, and a cold
 whole macro costs about 2000 Newton iterations. After the first solve of a condition the deck
 writes the node voltages (wrnodev, or a DC sweep written as an ASCII raw file), and this script
 writes a copy of the run's circuit with those voltages as .nodeset lines, which the deck then
-sources. Only circuit nodes are kept: a node inside a kit device (an HBT's thermal node, a
-resistor's inner node) is left to the device, and a nodeset that misses a circuit node does not
-help, so every circuit node must be in the file.
+sources. A nodeset that misses a node does not help, so every node that ngspice writes is kept,
+the nodes inside the kit's subcircuits included (an HBT's thermal node, a resistor's inner node).
+With the circuit nodes alone the slow corner at 85 C still fell back to gmin stepping. Only the
+nodes inside a compiled device, named with #, are left to the device.
 
     python3 nodeset.py ic RUN_SP IC_FILE STAGE_SP [--off]
     python3 nodeset.py raw RUN_SP RAW_FILE STAGE_PREFIX [--off]
@@ -120,10 +121,9 @@ def parked_hbts(cells, paths):
     return found
 
 
-def circuit_node(node, paths):
-    """A top-level node or a net of an own subcircuit; never a node inside a kit device."""
-    prefix, _, _ = node.rpartition(".")
-    return prefix == "" or prefix in paths
+def kept_node(node):
+    """Any node of the netlist, but not one inside a compiled device nor a sweep variable."""
+    return "#" not in node and "(" not in node and node not in SWEEPS and node not in ("0", "gnd")
 
 
 # SOLUTIONS
@@ -184,17 +184,15 @@ def read_raw(path):
         values = {}
         for name, value in zip(names, point):
             match = re.fullmatch(r"v\(([^)]+)\)", name)
-            node = match.group(1) if match else name
-            if "#" not in node and "(" not in node and node not in SWEEPS:
-                values[node] = value
+            values[match.group(1) if match else name] = value
         voltages.append(values)
     return voltages
 
 
 # STAGE DECK
 
-def stage_text(run_lines, values, paths, parked):
-    """The run's circuit without its control block, with nodesets of every circuit node."""
+def stage_text(run_lines, values, parked):
+    """The run's circuit without its control block, with nodesets of every node."""
     circuit = []
     skipping = False
     for line in run_lines:
@@ -208,9 +206,9 @@ def stage_text(run_lines, values, paths, parked):
         if skipping or keyword == ".end":
             continue
         circuit.append(line)
-    nodes = {node: value for node, value in values.items() if circuit_node(node, paths) and node not in ("0", "gnd")}
+    nodes = {node: value for node, value in values.items() if kept_node(node)}
     if not nodes:
-        raise NodesetError("no circuit node in the solution")
+        raise NodesetError("no node in the solution")
     # KLU cannot add the matrix entries that a nodeset needs, so the seeded circuit goes back to Sparse
     lines = circuit + [".option sparse"] + [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
     if parked:
@@ -225,20 +223,21 @@ def main(argv):
     form, run_sp, solution, target = argv[1:5]
     try:
         run_lines = open(run_sp, errors="replace").read().splitlines()
-        cells, top = hierarchy(logical_lines(run_sp))
-        paths = own_paths(cells, top)
-        parked = parked_hbts(cells, paths) if len(argv) == 6 else []
+        parked = []
+        if len(argv) == 6:
+            cells, top = hierarchy(logical_lines(run_sp))
+            parked = parked_hbts(cells, own_paths(cells, top))
         if len(argv) == 6 and not parked:
             raise NodesetError("--off found no parked HBT")
         if form == "ic":
-            text, count = stage_text(run_lines, read_ic(solution), paths, parked)
+            text, count = stage_text(run_lines, read_ic(solution), parked)
             open(target, "w").write(text)
-            print(f"nodeset: {count} circuit nodes into {target}")
+            print(f"nodeset: {count} nodes into {target}")
         else:
             for index, values in enumerate(read_raw(solution)):
-                text, count = stage_text(run_lines, values, paths, parked)
+                text, count = stage_text(run_lines, values, parked)
                 open(f"{target}_{index}", "w").write(text)
-            print(f"nodeset: {count} circuit nodes at each of {index + 1} points into {target}_K")
+            print(f"nodeset: {count} nodes at each of {index + 1} points into {target}_K")
     except (NodesetError, OSError, ValueError) as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1

@@ -21,14 +21,13 @@ def test_own_instances_only():
     assert found == {"xdut": "top", "xdut.x1": "leaf", "xdut.xdet": "detector"}
 
 
-def test_kit_inner_nodes_are_dropped():
-    _, found = paths()
-    assert nodeset.circuit_node("in", found)
-    assert nodeset.circuit_node("xdut.mid", found)
-    assert nodeset.circuit_node("xdut.x1.inner", found)
-    assert not nodeset.circuit_node("xdut.x1.xr.dt", found)
-    assert not nodeset.circuit_node("xdut.xq.t", found)
-    assert not nodeset.circuit_node("n.xdut.xq.nsg13_hv_nmos#bi", found)
+def test_device_inner_nodes_and_sweeps_are_dropped():
+    assert nodeset.kept_node("in")
+    assert nodeset.kept_node("xdut.x1.inner")
+    assert nodeset.kept_node("xdut.xq.t")
+    assert not nodeset.kept_node("n.xdut.xq.nsg13_hv_nmos#bi")
+    assert not nodeset.kept_node("v-sweep")
+    assert not nodeset.kept_node("0")
 
 
 def test_parked_hbts_by_emitter_count():
@@ -60,7 +59,7 @@ def test_raw_points_in_order():
     assert len(points) == 2
     assert points[0]["xdut.mid"] == 0.75 and points[1]["xdut.mid"] == 1.5
     assert points[1]["in"] == 2.0
-    assert "v-sweep" not in points[0] and "vin#branch" not in points[0]
+    assert not any(nodeset.kept_node(name) for name in ("v-sweep", "vin#branch")) and points[0]["v-sweep"] == 1.0
 
 
 def test_truncated_raw_fails():
@@ -72,11 +71,11 @@ def test_stage_deck():
     cells, found = paths()
     lines = nodeset.logical_lines(NETLIST)
     values = nodeset.read_ic(os.path.join(CASES, "nodeset_solution.ic"))
-    text, count = nodeset.stage_text(lines, values, found, nodeset.parked_hbts(cells, found))
+    text, count = nodeset.stage_text(lines, values, nodeset.parked_hbts(cells, found))
     body = text.splitlines()
-    assert count == 4
-    assert ".nodeset v(xdut.x1.inner)=0.5" in body
-    assert not any("xq.t" in line or "xr.dt" in line for line in body)
+    assert count == 7
+    assert ".nodeset v(xdut.x1.inner)=0.5" in body and ".nodeset v(xdut.xq.t)=27.3" in body
+    assert ".option sparse" in body
     assert "op" not in body
     assert body.count(".control") == 1 and "alter @q.xdut.xdet.xq1.qnpn13g2[off] = 1" in body
     assert body[-1] == ".end"
