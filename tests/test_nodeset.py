@@ -55,7 +55,7 @@ def test_missing_ic_fails():
 
 
 def test_raw_points_in_order():
-    points = nodeset.read_raw(os.path.join(CASES, "nodeset_sweep.raw"))
+    points = nodeset.read_raw(os.path.join(CASES, "nodeset_sweep_raw.txt"))
     assert len(points) == 2
     assert points[0]["xdut.mid"] == 0.75 and points[1]["xdut.mid"] == 1.5
     assert points[1]["in"] == 2.0
@@ -64,7 +64,7 @@ def test_raw_points_in_order():
 
 def test_truncated_raw_fails():
     with pytest.raises(nodeset.NodesetError):
-        nodeset.read_raw(os.path.join(CASES, "nodeset_truncated.raw"))
+        nodeset.read_raw(os.path.join(CASES, "nodeset_truncated_raw.txt"))
 
 
 def test_stage_deck():
@@ -83,7 +83,7 @@ def test_stage_deck():
 
 def test_command_writes_each_point(tmp_path):
     target = str(tmp_path / "point")
-    assert nodeset.main(["nodeset.py", "raw", NETLIST, os.path.join(CASES, "nodeset_sweep.raw"), target]) == 0
+    assert nodeset.main(["nodeset.py", "raw", NETLIST, os.path.join(CASES, "nodeset_sweep_raw.txt"), target]) == 0
     second = open(target + "_1").read()
     assert ".nodeset v(xdut.mid)=1.5" in second and ".control" not in second
 
