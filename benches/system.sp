@@ -4,6 +4,8 @@ SEMPER-DRIVE whole circuit from power-down to gain
 
 * en is held low from the logic rail, then asserted at 2 ns with a 0.2 ns edge. The operating
 * point is already the settled power-down state, so a longer wait before en adds only time steps.
+* The gain is read from 100 to 110 ns after en, where the macro must have reached its final gain,
+* and the run ends there.
 vs src 0 dc 0 sin(0 {vsrc} {frf})
 ven en_src 0 pwl(0 0 2n 0 2.2n {vlogic})
 ren en_src en 100
@@ -13,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter vctrl dc = 2.1
-tran 2p 142n 0 10p
+tran 2p 112n 0 10p
 let vd = v(out_p) - v(out_n)
 wrdata system_out.txt vd
 let source_amplitude = sqrt(8*50*1e-3*10^(-18/10))
