@@ -12,7 +12,7 @@ xqce ce_mid ce_mid 0 0 npn13G2 Nx=1
 xcce ce_top 0 cap_cmim w=20u l=20u
 vce_probe ce_top v_ce dc 0
 itail vcc vb_tail dc 500u
-xmref vb_tail vb_tail 0 0 sg13_hv_nmos w=112u l=1u ng=12
+xmref vb_tail vb_tail 0 0 sg13_hv_nmos w=112u l=1u ng=4
 xctail vb_tail 0 cap_cmim w=20u l=20u
 
 * SOURCE AND COLLECTOR LOADS

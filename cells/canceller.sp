@@ -21,25 +21,25 @@ xq2d xp bn ec gnd npn13G2 Nx=8
 * TAIL, 20 TIMES THE CANCELLER REFERENCE
 * MOS units rather than HBTs, because the kit gives each HBT instance 10 % area mismatch
 * and the two tails must track to about 1 % for the cancellation floor.
-xmt01 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12           ; 1 mA unit, long for matching and output resistance
-xmt02 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt03 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt04 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt05 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt06 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt07 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt08 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt09 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt10 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt11 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt12 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt13 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt14 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt15 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt16 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt17 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt18 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt19 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt20 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt01 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4            ; 1 mA unit, long for matching and output resistance
+xmt02 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt03 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt04 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt05 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt06 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt07 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt08 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt09 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt10 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt11 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt12 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt13 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt14 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt15 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt16 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt17 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt18 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt19 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt20 ec vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
 
 .ends canceller

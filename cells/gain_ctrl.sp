@@ -111,7 +111,7 @@ xpmo19 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpmo20 pm_mid pm vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 
 * MAIN REFERENCE
-xnref_m vb_m vb_m gnd gnd sg13_hv_nmos w=112u l=1u ng=12            ; one unit of the 20-unit main tail
+xnref_m vb_m vb_m gnd gnd sg13_hv_nmos w=112u l=1u ng=4             ; one unit of the 20-unit main tail
 xns01 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2             ; 5 units take I_C/20 out of vb_m
 xns02 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2
 xns03 vb_m rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2
@@ -134,7 +134,7 @@ xpo07 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo08 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo09 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpo10 po_mid pc vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
-xnref_c vb_c vb_c gnd gnd sg13_hv_nmos w=112u l=1u ng=12            ; one unit of the 20-unit canceller tail
+xnref_c vb_c vb_c gnd gnd sg13_hv_nmos w=112u l=1u ng=4             ; one unit of the 20-unit canceller tail
 
 * POWER-DOWN
 xnoffm vb_m en_hb gnd gnd sg13_hv_nmos w=4u l=0.5u

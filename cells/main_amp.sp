@@ -38,25 +38,25 @@ xrln vcc outn gnd rppd w=20u l=4.6u b=0
 * TAIL, 20 TIMES THE MAIN REFERENCE
 * MOS units rather than HBTs, because the kit gives each HBT instance 10 % area mismatch
 * and the two tails must track to about 1 % for the cancellation floor.
-xmt01 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12           ; 1 mA unit, long for matching and output resistance
-xmt02 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt03 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt04 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt05 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt06 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt07 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt08 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt09 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt10 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt11 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt12 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt13 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt14 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt15 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt16 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt17 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt18 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt19 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
-xmt20 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=12
+xmt01 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4            ; 1 mA unit, long for matching and output resistance
+xmt02 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt03 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt04 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt05 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt06 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt07 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt08 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt09 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt10 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt11 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt12 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt13 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt14 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt15 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt16 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt17 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt18 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt19 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
+xmt20 em vb_tail gnd gnd sg13_hv_nmos w=112u l=1u ng=4
 
 .ends main_amp

@@ -60,15 +60,15 @@ proc centre {instance x y} {
 # In um, with the pair row's emitters on y = 0 and the symmetry axis on x = 0.
 set pitch 21.0                    ;# npn13G2 Nx=8 cells, 19.65 um wide
 set order {A B B A A B B A}
-set tail_pitch 19.3               ;# thick-oxide markers 0.88 um apart
-set tail_y -10.0
+set tail_pitch 8.26               ;# thick-oxide markers 0.88 um apart
+set tail_y -26.0                  ;# tail units 30.02 um tall, their markers 1.3 um under em_bus
 set track_a {3.0 8.0}             ;# collector tracks between the rows
 set track_b {9.0 14.0}
 set bus_p {-5.0 -3.2}             ;# base buses over the pair row
 set bus_n {-2.1 -0.75}
-set em_bus {-9.7 -6.3}            ;# over the upper half of the tail row
-set gnd_bus {-21.0 -15.6}
-set vce_bus {-20.0 -18.0}
+set em_bus {-9.7 -6.3}            ;# over the tail row
+set gnd_bus {-46.4 -41.0}         ;# under the tail row, clear of its guard rings (M1.e)
+set vce_bus {-45.4 -43.4}
 set cell_edge 194.0
 
 proc column_x {i} {
@@ -153,48 +153,53 @@ proc input_network {} {
 }
 
 # TAIL ROW
-# Twenty 1 mA units under the pair. Every second strip is a drain, reaching the em bus on Metal4
-# over the upper half of the row, and the sources reach a ground band over the lower half, which
-# drops to the ground bus in every gap between units.
+# Twenty 1 mA units under the pair, each of four 28 um fingers, so that Magic extracts 80 devices
+# a tail rather than 240. Strips alternate source and drain from an outer source, 1.38 um apart.
+# Each drain rises on Metal3 from the upper half of its strip, over the gate strap, to the em
+# band. The middle source drops on Metal3 from the lower half of its strip to the ground bus. The
+# outer sources are joined on Metal1 to their guard rings and to the next unit's source, one plate
+# a gap, which with a Metal2 plate over it runs down to the ground bus.
 proc tail_row {} {
     set y $::tail_y
-    set edge [expr {9.5 * $::tail_pitch + 9.21}]
-    for {set k 0} {$k < 20} {incr k} {
-        set x [expr {($k - 9.5) * $::tail_pitch}]
-        set name [format "mt%02d" [expr {$k + 1}]]
-        magic::gencell sg13g2::sg13_hv_nmos $name w 9.33 l 1.0 nf 12 guard 1 viasrc 0 viadrn 0 conn_gates 1
-        centre $name $x $y
-        for {set strip 0} {$strip <= 12} {incr strip} {
-            set xs [expr {$x - 8.28 + 1.38 * $strip}]
-            if {$strip % 2 == 0} {
-                cut 1 4 [expr {$xs - 0.13}] [expr {$y - 4.1}] [expr {$xs + 0.13}] [expr {$y - 0.5}]
-            } else {
-                cut 1 4 [expr {$xs - 0.13}] [expr {$y + 0.5}] [expr {$xs + 0.13}] [expr {$y + 3.6}]
-            }
-        }
-    }
-    for {set j -10} {$j <= 10} {incr j} {
-        set xg [expr {$j * $::tail_pitch}]
-        rect metal2 [expr {$xg - 0.8}] [expr {[lindex $::gnd_bus 1] - 0.4}] [expr {$xg + 0.8}] [expr {$y - 0.5}]
-        cut 2 4 [expr {$xg - 0.74}] [expr {$y - 4.1}] [expr {$xg + 0.74}] [expr {$y - 0.5}]
-    }
-
-    rect metal2 [expr {-$edge}] [expr {$y + 4.74}] $edge [expr {$y + 5.03}]
-    pin vb_tail metal2 0.0 [expr {$y + 4.885}]
-
-    set edge [expr {10 * $::tail_pitch + 0.4}]
-    lassign $::em_bus low high
-    rect metal4 [expr {-$edge}] $low $edge $high
-    rect metal3 [expr {-$edge}] [expr {$y + 0.44}] $edge [expr {$y + 3.66}]
-    cut 3 4 [expr {-$edge + 0.2}] [expr {$y + 0.5}] [expr {$edge - 0.2}] [expr {$y + 3.6}]
-    rect metal4 [expr {-$edge}] [expr {$y - 4.4}] $edge [expr {$y - 0.3}]
-    rect metal3 [expr {-$edge}] [expr {$y - 4.16}] $edge [expr {$y - 0.44}]
-    cut 3 4 [expr {-$edge + 0.2}] [expr {$y - 4.1}] [expr {$edge - 0.2}] [expr {$y - 0.5}]
-
+    set pitch $::tail_pitch
     lassign $::gnd_bus low high
+    lassign $::em_bus em_low em_high
+    for {set k 0} {$k < 20} {incr k} {
+        set x [expr {($k - 9.5) * $pitch}]
+        set name [format "mt%02d" [expr {$k + 1}]]
+        magic::gencell sg13g2::sg13_hv_nmos $name w 28 l 1.0 nf 4 guard 1 viasrc 0 viadrn 0 conn_gates 1
+        centre $name $x $y
+        foreach xs [list [expr {$x - 1.38}] [expr {$x + 1.38}]] {
+            cut 1 3 [expr {$xs - 0.13}] [expr {$y + 0.5}] [expr {$xs + 0.13}] [expr {$y + 13.6}]
+            rect metal3 [expr {$xs - 0.3}] [expr {$y + 0.44}] [expr {$xs + 0.3}] [expr {$em_low + 0.2}]
+        }
+        cut 1 3 [expr {$x - 0.13}] [expr {$y - 13.6}] [expr {$x + 0.13}] [expr {$y - 0.5}]
+        rect metal3 [expr {$x - 0.3}] [expr {$low + 0.24}] [expr {$x + 0.3}] [expr {$y - 0.44}]
+        cut 1 3 [expr {$x - 0.13}] [expr {$low + 0.3}] [expr {$x + 0.13}] [expr {$high - 0.5}]
+    }
+    # Source plates keep 0.18 um (Metal1) and 0.22 um (Metal2) from the gate straps at the ends.
+    for {set j -10} {$j <= 10} {incr j} {
+        set xg [expr {$j * $pitch}]
+        rect metal1 [expr {$xg - 1.5}] [expr {$y - 13.93}] [expr {$xg + 1.5}] [expr {$y + 13.93}]
+        rect metal1 [expr {$xg - 1.19}] $high [expr {$xg + 1.19}] [expr {$y - 13.93}]
+        rect metal2 [expr {$xg - 1.15}] [expr {$high - 0.4}] [expr {$xg + 1.15}] [expr {$y + 13.8}]
+        cut 1 2 [expr {$xg - 1.0}] [expr {$y - 13.6}] [expr {$xg + 1.0}] [expr {$y + 13.6}]
+    }
+
+    set edge [expr {9.5 * $pitch + 2.76}]
+    rect metal2 [expr {-$edge}] [expr {$y + 14.075}] $edge [expr {$y + 14.365}]
+    pin vb_tail metal2 0.0 [expr {$y + 14.22}]
+
+    # The em band reaches the outermost drain straps, at 80.15 um.
+    set edge 81.0
+    rect metal4 [expr {-$edge}] $em_low $edge $em_high
+    rect metal3 [expr {-$edge}] [expr {$em_low + 0.14}] $edge [expr {$em_high - 0.04}]
+    cut 3 4 [expr {-$edge + 0.2}] [expr {$em_low + 0.2}] [expr {$edge - 0.2}] [expr {$em_high - 0.1}]
+
     rect metal1 [expr {-$::cell_edge}] $low $::cell_edge $high
     rect metal2 [expr {-$::cell_edge}] $low $::cell_edge [expr {$high - 0.2}]
     cut 1 2 [expr {-$::cell_edge + 0.5}] [expr {$low + 0.3}] [expr {$::cell_edge - 0.5}] [expr {$high - 0.5}]
+    set edge [expr {$::cell_edge - 0.6}]
     box values [um [expr {-$edge}]] [um [expr {$low + 2.0}]] [um $edge] [um [expr {$low + 3.0}]]
     sg13g2::subconn_draw
     pin gnd metal1 0.0 [expr {$low + 0.15}]
