@@ -191,8 +191,9 @@ def read_raw(path):
 
 # STAGE DECK
 
-def stage_text(run_lines, values, parked):
-    """The run's circuit without its control block, with nodesets of every node."""
+def stage_text(run_lines, values, parked, steps=()):
+    """The run's circuit without its control block, with nodesets of every node, then a control
+    block that starts the parked HBTs off and runs steps."""
     circuit = []
     skipping = False
     for line in run_lines:
@@ -211,8 +212,8 @@ def stage_text(run_lines, values, parked):
         raise NodesetError("no node in the solution")
     # KLU cannot add the matrix entries that a nodeset needs, so the seeded circuit goes back to Sparse
     lines = circuit + [".option sparse"] + [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
-    if parked:
-        lines += [".control"] + [f"alter @{device}[off] = 1" for device in parked] + [".endc"]
+    if parked or steps:
+        lines += [".control"] + [f"alter @{device}[off] = 1" for device in parked] + list(steps) + [".endc"]
     return "\n".join(lines + [".end", ""]), len(nodes)
 
 

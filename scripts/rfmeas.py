@@ -42,13 +42,15 @@ def read_table(path, columns=None):
 
 # NGSPICE
 
-def run_deck(folder, name, text, minutes):
-    """Write NAME.sp in folder, run ngspice on it there, keep NAME.log, and return what it printed."""
+def run_deck(folder, name, text, minutes=None):
+    """Write NAME.sp in folder, run ngspice on it there, keep NAME.log, and return what it printed.
+    Without minutes the run has no time-out."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     try:
-        done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, timeout=60 * minutes)
+        done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder,
+                              timeout=None if minutes is None else 60 * minutes)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice ran out of time on {name}") from None
     output = done.stdout + done.stderr

@@ -9,16 +9,19 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import nodeset  # noqa: E402
 import rfmeas  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # LOOP BREAKS
-# Each loop is cut at one net of its cell. The named instance is moved onto a new probe node, so
+# Each loop is cut at one net of its cell. The named instance is moved onto a new node cut_LOOP, so
 # the probe source sits between the rest of the net (the side that drives) and that instance (the
-# loop input). A gate is the best place: the loop is nearly unilateral there.
+# loop input). A gate is the best place: the loop is nearly unilateral there. The node must not be
+# called probe_LOOP, because ngspice reads ".probe" inside a hierarchical name on a .nodeset line
+# as the .probe command and drops that nodeset.
 LOOPS = (
-    # loop, cell, net, instance moved onto the probe node
+    # loop, cell, net, instance moved onto cut_LOOP
     ("reference", "gain_ctrl", "loop_b", "xmf"),
     ("cascode", "bias", "cas_feedback", "xm_cas_sense"),
     ("ce", "bias", "v_ce", "xm_ce_sense"),
@@ -37,8 +40,12 @@ CODES = (0, 16, 31)
 MU_CODE = 16
 LOOP_SWEEP = "dec 20 1e4 1e11"
 MU_SWEEP = "dec 20 0.1e9 20e9"
-DECK_MINUTES = 20
 WORKERS = 3  # loop decks run side by side, each in its own folder
+
+# LOGS
+# ngspice goes on with a note or a warning after each of these.
+ITERATIONS = re.compile(r"(?m)^Total iterations\s*=\s*(\d+)\s*$")
+UNCONVERGED = re.compile(r"Transient op started|Nodeset on non-existent node|KLU mode cannot create|simulation\(s\) aborted")
 
 
 class StabError(Exception):
@@ -55,7 +62,7 @@ def subckt_block(netlist, cell):
 
 
 def insert_probe(netlist, loop, cell, net, instance):
-    """The netlist with a 0 V source and a current source at net in cell, the instance moved onto probe_LOOP."""
+    """The netlist with a 0 V source and a current source at net in cell, the instance moved onto cut_LOOP."""
     block = subckt_block(netlist, cell)
     lines = block.split("\n")
     hits = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == instance.lower()]
@@ -68,7 +75,7 @@ def insert_probe(netlist, loop, cell, net, instance):
     places = [place for place, word in enumerate(words[1:], 1) if word.lower() == net.lower()]
     if len(places) != 1:
         raise StabError(f"{instance} in {cell} must touch {net} with exactly one terminal")
-    probe = f"probe_{loop}"
+    probe = f"cut_{loop}"
     if re.search(rf"(?i)(?<![\w.]){probe}(?![\w.])", block):
         raise StabError(f"{cell} already holds a net {probe}")
     words[places[0]] = probe
@@ -94,8 +101,8 @@ def instance_path(top, cell):
 # DOUBLE INJECTION
 
 def loop_gain(probe_voltage, probe_current):
-    """Loop gain T by Middlebrook's double injection. probe_voltage is v(probe) with 1 V in the probe's
-    voltage source (probe = net + 1 V); probe_current is the current into the source's probe terminal
+    """Loop gain T by Middlebrook's double injection. probe_voltage is v(cut) with 1 V in the probe's
+    voltage source (cut = net + 1 V); probe_current is the current into the source's probe terminal
     with 1 A injected into net. T = (Tv*Ti - 1)/(Tv + Ti + 2), positive at DC for negative feedback."""
     voltage, current = np.asarray(probe_voltage, complex), np.asarray(probe_current, complex)
     if voltage.shape != current.shape:
@@ -179,13 +186,13 @@ xdut rf_in out_p out_n v_ctrl en cal trim4 trim3 trim2 trim1 trim0 cmp_clk cmp_o
 
 
 def loop_control(loops):
-    saves = " ".join(f"v({path}.probe_{loop}) i(v.{path}.vprobe_{loop})" for loop, path in loops)
+    saves = " ".join(f"v({path}.cut_{loop}) i(v.{path}.vprobe_{loop})" for loop, path in loops)
     steps = [f"save {saves}"]
     for loop, path in loops:
         source, inject = f"@v.{path}.vprobe_{loop}[acmag]", f"@i.{path}.iprobe_{loop}[acmag]"
         steps += [
             f"alter {source} = 1", f"ac {LOOP_SWEEP}",
-            f"let vr = real(v({path}.probe_{loop}))", f"let vi = imag(v({path}.probe_{loop}))",
+            f"let vr = real(v({path}.cut_{loop}))", f"let vi = imag(v({path}.cut_{loop}))",
             f"wrdata {loop}_voltage.txt vr vi", f"alter {source} = 0",
             f"alter {inject} = 1", f"ac {LOOP_SWEEP}",
             f"let ir = real(i(v.{path}.vprobe_{loop}))", f"let ii = imag(i(v.{path}.vprobe_{loop}))",
@@ -212,14 +219,48 @@ def mu_control():
     return steps
 
 
-def deck(title, netlist, header, top, control, code, steps):
-    body = "\n".join(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", *steps])
+def circuit(title, netlist, header, top, control, code):
     return (f"{title}\n.include {netlist}\n.include {header}\n.param vctrl={control}\n.include {top}\n"
-            f"{surroundings(code)}{PORTS}.control\n{body}\n.endc\n.end\n")
+            f"{surroundings(code)}{PORTS}")
+
+
+def control_block(steps):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *steps, ".endc", ".end", ""])
+
+
+def deck(title, netlist, header, top, control, code, steps):
+    return circuit(title, netlist, header, top, control, code) + control_block(steps)
 
 
 def tag(control):
     return f"{control:.4g}".replace(".", "p")
+
+
+def off_steps(parked):
+    return [f"alter @{device}[off] = 1" for device in parked]
+
+
+def newton_iterations(name, output):
+    """The one rusage totiter count in a deck's output, after checking that every solve converged."""
+    trouble = UNCONVERGED.search(output)
+    if trouble:
+        raise StabError(f"{name}: {trouble.group(0)}; see {name}.log")
+    counts = ITERATIONS.findall(output)
+    if len(counts) != 1:
+        raise StabError(f"{name}: {len(counts)} counts of Newton iterations in its log, not one")
+    return int(counts[0])
+
+
+def seeded_run(folder, text, steps, parked):
+    """The condition of text solved cold and written by wrnodev, then steps in a second deck with every
+    circuit node of that solution as a nodeset. Returns the iterations of the two decks."""
+    cold = newton_iterations("op", rfmeas.run_deck(folder, "op", text + control_block(
+        [*off_steps(parked), "op", "rusage totiter", "wrnodev nodes.ic"])))
+    values = nodeset.read_ic(os.path.join(folder, "nodes.ic"))
+    seeded_text, _ = nodeset.stage_text(text.splitlines(), values, parked,
+                                        ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", *steps, "rusage totiter"])
+    seeded = newton_iterations("loops", rfmeas.run_deck(folder, "loops", seeded_text))
+    return cold, seeded
 
 
 # BENCH
@@ -242,18 +283,33 @@ def main():
             out.write(cells)
         loops = [(loop, instance_path(top, cell)) for loop, cell, _, _ in LOOPS]
 
+        # parked sensor devices
         vdd = float(supply)
         low, high, step = (fraction * vdd for fraction in KNEE_SEARCH)
+        whole = os.path.join(folder, "circuit.sp")
+        with open(whole, "w") as out:
+            out.write(circuit("SEMPER-DRIVE circuit", probed, header, top_path, low, MU_CODE))
+        instances, top_instances = nodeset.hierarchy(nodeset.logical_lines(whole))
+        paths = nodeset.own_paths(instances, top_instances)
+        parked = nodeset.parked_hbts(instances, paths)
+        if not parked:
+            raise StabError("no parked sensor HBT found in the netlist")
+
+        # clamp search
         knee_path = instance_path(top, KNEE[0])
-        rfmeas.run_deck(folder, "knee", deck("SEMPER-DRIVE clamp search", probed, header, top_path, low, MU_CODE, [
+        output = rfmeas.run_deck(folder, "knee", deck("SEMPER-DRIVE clamp search", probed, header, top_path, low, MU_CODE, [
+            *off_steps(parked),
             f"save v(ctrl_src) v({knee_path}.{KNEE[1]}) v({knee_path}.{KNEE[2]})",
             f"dc vctrl {low:.6g} {high:.6g} {step:.6g}",
+            "rusage totiter",
             f"let vctrl = v(ctrl_src)", f"let knee = v({knee_path}.{KNEE[2]}) - v({knee_path}.{KNEE[1]})",
-            "wrdata knee.txt vctrl knee"]), DECK_MINUTES)
+            "wrdata knee.txt vctrl knee"]))
+        iterations = {"clamp_search": newton_iterations("knee", output)}
         knee = knee_from_file(os.path.join(folder, "knee.txt"))
         print(f"knee_v = {knee:.4f}")
         knee += KNEE_STEP
 
+        # loop decks
         runs = []
         for control in (ENDS[0], knee, ENDS[1]):
             name = "knee" if control == knee else tag(control)
@@ -264,16 +320,19 @@ def main():
                 with_mu = code == MU_CODE and control in ENDS
                 if with_mu:
                     steps += mu_control()
-                text = deck(f"SEMPER-DRIVE loops at V_CTRL = {control:.4f} V, code {code}",
-                            probed, header, top_path, control, code, steps)
-                runs.append((control, name, code, sub, with_mu, text))
+                text = circuit(f"SEMPER-DRIVE loops at V_CTRL = {control:.4f} V, code {code}", probed, header, top_path, control, code)
+                runs.append((control, name, code, sub, with_mu, text, steps))
         with ThreadPoolExecutor(WORKERS) as pool:
-            done = [pool.submit(rfmeas.run_deck, sub, "loops", text, DECK_MINUTES) for _, _, _, sub, _, text in runs]
-            for future in done:
-                future.result()
+            done = [pool.submit(seeded_run, sub, text, steps, parked) for _, _, _, sub, _, text, steps in runs]
+            for (_, name, code, _, _, _, steps), future in zip(runs, done):
+                cold, seeded = future.result()
+                deck_name = f"vctrl_{name}_code{code}"
+                analyses = sum(step.startswith("ac ") for step in steps)
+                iterations[deck_name] = cold + seeded
+                print(f"* {deck_name}: {cold} Newton iterations in the cold op, {seeded} in {analyses} seeded analyses")
 
         margins, mus = {}, {}
-        for control, name, code, sub, with_mu, _ in runs:
+        for control, name, code, sub, with_mu, _, _ in runs:
             for loop, _ in loops:
                 margin = margin_from_files(os.path.join(sub, f"{loop}_voltage.txt"), os.path.join(sub, f"{loop}_current.txt"))
                 margins[(loop, name, code)] = margin
@@ -284,14 +343,17 @@ def main():
                     mus[(name, case)] = mu
                     print(f"mu_min_{name}_{case} = {mu:.4f}")
                     print(f"* least mu at {where / 1e9:.2f} GHz for V_CTRL = {control} V, common mode {case}")
-    except (OSError, StabError, rfmeas.MeasureError) as error:
+    except (OSError, StabError, rfmeas.MeasureError, nodeset.NodesetError) as error:
         print(f"stab: {error}", file=sys.stderr)
         return 1
     worst = min(margins, key=margins.get)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"* least margin: {worst[0]} loop at V_CTRL {worst[1]}, code {worst[2]}")
+    for deck_name, count in iterations.items():
+        print(f"newton_iterations_{deck_name} = {count}")
     print(f"mu_min = {min(mus.values()):.4f}")
     print(f"loop_pm_deg = {margins[worst]:.2f}")
+    print(f"newton_iterations = {sum(iterations.values())}")
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 

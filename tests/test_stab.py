@@ -41,9 +41,9 @@ def write(path, names, columns):
 def test_probe_moves_only_the_named_instance():
     text = stab.insert_probe(CELLS, "reference", "gain_ctrl", "loop_b", "xmf")
     gain, other = text.split(".subckt other")
-    assert "xmf vcc probe_reference tail_g gnd" in gain
+    assert "xmf vcc cut_reference tail_g gnd" in gain
     assert "xrloop loop_a loop_b" in gain
-    assert "vprobe_reference probe_reference loop_b dc 0 ac 0" in gain
+    assert "vprobe_reference cut_reference loop_b dc 0 ac 0" in gain
     assert "iprobe_reference 0 loop_b dc 0 ac 0" in gain
     assert "xmf vcc loop_b tail_g" in other
 
@@ -192,3 +192,22 @@ def test_mu_from_files_picks_the_least(tmp_path):
         assert where == 5e9
         # delta = 0.18 - 0.3, so the denominator is 0.2 + 0.12 * 0.9 + 0.1 * 3.
         assert mu == pytest.approx((1 - 0.81) / (0.308 + 0.3))
+
+
+# ITERATION COUNTS
+
+def test_newton_iterations_reads_the_one_count():
+    assert stab.newton_iterations("loops", "Doing analysis at TEMP = 27\nTotal iterations = 13\n") == 13
+    assert stab.newton_iterations("op", "Total iterations = 2103\n") == 2103
+
+
+def test_newton_iterations_fails_without_one_count():
+    for output in ("Doing analysis at TEMP = 27\n", "Total iterations = 13\nTotal iterations = 14\n",
+                   "Total iterations = many\n"):
+        with pytest.raises(stab.StabError):
+            stab.newton_iterations("loops", output)
+
+
+def test_newton_iterations_fails_on_a_transient_operating_point():
+    with pytest.raises(stab.StabError):
+        stab.newton_iterations("op", "Note: Transient op started\nTotal iterations = 4000\n")
