@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := main_amp canceller
 
-.PHONY: test unit signoff ac bench plot plot-wake crossings layout layout-png
+.PHONY: test unit signoff ac bench plot plot-wake plot-step crossings layout layout-png
 
 # Unit tests of the measurement scripts, the drawn cells, then every sign-off configuration.
 test: unit layout signoff
@@ -64,3 +64,9 @@ layout-png: layout
 plot-wake:
 	python3 scripts/plot_wake.py doc/wake_envelope.png build/signoff/semper_drive.sim.wake/spec/wake/tt 10e-9 \
 	  "Wake-up from power-down at typical, extracted core"
+
+# Gain settling after V_CTRL steps from 2.1 V to 0.3 V and back at typical, a run outside CI.
+plot-step:
+	$(SIGNOFF) sim $(CONFIG) vctrl_step --corner tt
+	python3 scripts/plot_step.py doc/vctrl_step.png "Gain after V_CTRL steps at typical, extracted core" \
+	  tt=build/signoff/semper_drive.sim.vctrl_step/spec/vctrl_step/tt/vctrl_step.txt

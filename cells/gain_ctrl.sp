@@ -36,9 +36,9 @@ xrk4 rk_3 rk_4 gnd rppd w=0.5u l=26u b=0
 xrk5 rk_4 gnd gnd rppd w=0.5u l=26u b=0
 
 * EXPONENTIAL PAIR
-* Above the knee xqb saturates, because ir_b cannot feed I_E. With the self-heating
-* node on, that state does not converge, so it is turned off in both devices (each
-* dissipates under 70 uW) to keep the pair matched.
+* Above the knee ir_b alone cannot feed I_E, and the saturation clamp supplies the rest.
+* The self-heating node is off in both devices (each dissipates under 0.1 mW), because it
+* did not converge with xqb saturated, and the pair must stay matched.
 * Four instances a side, because the kit draws each instance's area apart by 10 % and
 * the pair offset moves the knee.
 xqa1 loop_a base_a pair_e gnd npn13G2 Nx=1 selft=0             ; 4 x 25 uA, same density as xqb at the knee
@@ -63,13 +63,34 @@ xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4           ; short, keep
 * The gate on pair_e holds the xqb collector one Vsg above the pair emitters.
 xpf rem pair_e ir_b vcc sg13_hv_pmos w=56u l=0.7u ng=8
 xnr rem rem gnd gnd sg13_hv_nmos w=20u l=2u ng=2                  ; unit, W/L = 10 at 100 uA
-* Above the knee xpf carries nothing, and rem floated: the operating point was lost there at
-* the slow corner. Two 4 Mohm bleeds pull rem to gnd once I_C is zero. They also take about
-* 0.4 uA from I_C, which puts a floor under the cancellation: at V_CTRL = 0.3 V the gain rises
-* by about 1.2 dB at slow and 0.9 dB at fast, so the output common mode stays 11 dB under the
-* differential at slow (cm_margin), for about 1 dB of gcr (AC of the whole macro, nominal).
+* Above the knee xpf carries nothing. Before the canceller floor below, rem floated there and
+* the operating point was lost at the slow corner, so two 4 Mohm bleeds pull rem to gnd. They
+* also take about 0.4 uA from I_C, which puts a floor under the cancellation: at V_CTRL = 0.3 V
+* the gain rises by about 1.2 dB at slow and 0.9 dB at fast, so the output common mode stays
+* 11 dB under the differential at slow (cm_margin), for about 1 dB of gcr (AC of the whole
+* macro, nominal).
 xbleedr1 rem gnd gnd rhigh w=0.5u l=1470u b=0                 ; 4 Mohm each, as the balun's xrsink
 xbleedr2 rem gnd gnd rhigh w=0.5u l=1470u b=0
+
+* CANCELLER FLOOR
+* Twin copies of full take I_F out of ir_b and put it back into rem through a 1:1 PMOS mirror,
+* so I_C = N*max(I_R - I_E, I_F) and rem, pc and vb_c keep a current above the knee. Below the
+* knee the twins cancel, so they stay identical and their drains sit within about 0.5 V of each
+* other.
+xnfb ir_b full gnd gnd sg13_hv_nmos w=0.9u l=7u                 ; I_F, 1.25 uA at code 16, 1 uA net of the bleeds
+xnff floor full gnd gnd sg13_hv_nmos w=0.9u l=7u
+xpfd floor floor vcc vcc sg13_hv_pmos w=1u l=4u
+xpfr rem floor vcc vcc sg13_hv_pmos w=1u l=4u                   ; long, as its drain sits 1.5 V below the diode's
+
+* SATURATION CLAMP
+* Above the knee xqb would pull ir_b to within 20 to 60 mV of pair_e, and that state cost
+* Newton its convergence at the fast corner and -40 C. A follower supplies what xqb asks beyond
+* ir_b, and holds ir_b one replica Vsg of xpf above pair_e less the follower's extra Vgs, so xqb
+* keeps about 0.4 V or more of VCE while xpf stays off.
+xpk clamp_g floor vcc vcc sg13_hv_pmos w=1u l=4u                ; I_F again, the reference current
+xncd clamp_g clamp_g clamp_z gnd sg13_hv_nmos w=10u l=1u ng=2     ; weak inversion at I_F
+xppz gnd pair_e clamp_z vcc sg13_hv_pmos w=56u l=0.7u ng=8       ; replica of xpf, so clamp_z tracks its threshold
+xncl vcc clamp_g ir_b gnd sg13_hv_nmos w=40u l=1u ng=4            ; 0.14 mA at V_CTRL = 2.35 V, fast, 2.375 V, -40 C
 
 * FULL-SCALE FOLD
 * I_T reaches the main tail through a copy of the remainder fold and a PMOS mirror like the
@@ -146,6 +167,8 @@ xnoffr rem en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 xpoffc pc en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
 xpoffm pm en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
 xnofff full en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
+xpofff floor en_h vcc vcc sg13_hv_pmos w=1u l=0.5u
+xnoffg clamp_g en_hb gnd gnd sg13_hv_nmos w=1u l=0.5u
 
 * START KICKS
 * Each line would start from a rail and slew for several ns after its current arrives. At
