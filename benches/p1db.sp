@@ -17,10 +17,10 @@ alter vctrl dc = 2.1
 * parked sensor HBTs off.
 op
 rusage totiter tranpoints
-wrnodev p1db_op.ic
-shell python3 $ROOT/scripts/nodeset.py ic run.sp p1db_op.ic p1db_seeded.sp --off
+wrnodev op_p1db.ic
+shell python3 $ROOT/scripts/nodeset.py ic run.sp op_p1db.ic seeded_p1db.sp --off
 destroy all
-source p1db_seeded.sp
+source seeded_p1db.sp
 alter vctrl dc = 2.1
 
 * INPUT SWEEP, -30 DBM, THEN FROM -20 DBM UP IN 1 DB STEPS
@@ -29,7 +29,8 @@ alter vctrl dc = 2.1
 * 10 dB or more under compression, are left out, and the sweep stops at the first point whose gain
 * lies 1.5 dB under the gain at -30 dBm.
 * rfmeas.py reads compression from the first point past 1 dB and fails if the sweep never
-* reaches it.
+* reaches it. The step is at most 10 ps: at the slow corner and 85 C a 2 ps step gave -1.759 dBm
+* in 365 CPU-s and 10 ps gave -1.839 dBm in 112 CPU-s, within the figure's 0.1 dB.
 setplot const
 let step = 0
 let small_gain = 0
@@ -39,7 +40,7 @@ while sweeping > 0
   set source = "$&amplitude"
   set index = "$&step"
   alter @vs[sin] = [ 0 $source 5.2e9 ]
-  tran 2p 3.2n
+  tran 2p 3.2n 0 10p
   let vd = v(out_p) - v(out_n)
   let va = vd*0 + $source
   wrdata p1db_$index vd va

@@ -42,6 +42,8 @@ let want_high = sqrt(2*100*1e-3*10^(-7.5/10))
 let amp_low = sqrt(8*50*1e-3*10^((-8.5 - s21)/10))
 let amp_high = sqrt(8*50*1e-3*10^((-7.5 - s21)/10))
 
+* The step stays at 10 ps: at tt a 20 ps step read the compression 0.17 dB larger (0.394 against
+* 0.227 dB at the lower level).
 set amp = "$&amp_low"
 alter @vs[sin] = [ 0 $amp 5.2e9 ]
 tran 2p 4n 0 10p

@@ -15,6 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter vctrl dc = 2.1
+* The step stays at 10 ps: at tt a 20 ps step moved the gain by -0.37 dB (cells of the second release).
 tran 2p 112n 0 10p
 let vd = v(out_p) - v(out_n)
 wrdata system_out.txt vd

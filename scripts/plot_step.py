@@ -3,11 +3,7 @@
 import os
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfmeas  # noqa: E402
@@ -54,6 +50,10 @@ def main(argv):
         print("usage: plot_step.py OUT.png TITLE LABEL=RUN.txt [LABEL=RUN.txt ...]", file=sys.stderr)
         return 2
     out, title, runs = argv[1], argv[2], argv[3:]
+    # Only the plot needs matplotlib, so the measurement and its tests run without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2), dpi=110, sharey=True)
     for run in runs:
         label, _, path = run.partition("=")
