@@ -35,5 +35,7 @@ set num_threads=1
 ac lin 1 5.2e9 5.2e9
 let gm_ms = 1000*abs(i(vixp)-i(vixn))/abs(v(sp)-v(sn))
 print gm_ms
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

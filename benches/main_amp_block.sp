@@ -38,5 +38,7 @@ set num_threads=1
 ac lin 1 5.2e9 5.2e9
 let gain_db = db((v(outp)-v(outn))/(v(sp)-v(sn)))
 print gain_db
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 .endc
 .end

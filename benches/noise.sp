@@ -1,6 +1,5 @@
 SEMPER-DRIVE noise figure at maximum gain
 .include harness.inc
-.option sparse
 
 vs src 0 dc 0 ac 1
 ven en_src 0 dc {vlogic}

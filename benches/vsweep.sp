@@ -76,7 +76,8 @@ save v(v_ctrl) v(xdut.ir_b) v(xdut.xgain.pair_e) v(xdut.xgain.rem) v(xdut.xgain.
 let supply = @vvcc[dc]
 set supply = "$&supply"
 dc vctrl 0 $supply 0.05
-rusage totiter
+rusage totiter tranpoints
+shell python3 $ROOT/scripts/cputime.py
 
 let vce_xqb = v(xdut.ir_b) - v(xdut.xgain.pair_e)
 wrdata vsweep.txt vce_xqb v(xdut.xgain.rem) v(xdut.xgain.pc)

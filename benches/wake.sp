@@ -13,7 +13,7 @@ set wr_vecnames
 
 * The settled run starts from the operating point with en high and gives the final amplitude
 * from its last 20 cycles, 2 ns after the tone starts. The wake run starts from the settled
-* power-down operating point, so en rises at 2 ns, and it ends 120 ns after en, 20 ns past the
+* power-down operating point, so en rises at 2 ns, and it ends 105 ns after en, 5 ns past the
 * limit. A run that is still outside the band at its end fails the measure. Keep the 10 ps step.
 * At 20 ps the slow corner moved by 1.2 ns and lost the 4.5 dB peak at 0.3 V.
 let logic = @vvlogic[dc]
@@ -26,7 +26,7 @@ foreach vc 0.3 1.2 2.1
   let vd = v(out_p) - v(out_n)
   wrdata wake_ref_$vc vd
   alter @ven[pwl] = [ 0 0 2n 0 2.2n $logic ]
-  tran 2p 122n 0 10p
+  tran 2p 107n 0 10p
   let vd = v(out_p) - v(out_n)
   wrdata wake_run_$vc vd
   rusage totiter tranpoints

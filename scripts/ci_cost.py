@@ -2,10 +2,12 @@
 
     python3 ci_cost.py BUILD_DIR [TOTAL_CPU_MINUTES]
 
-A run is a folder holding run.log. Its simulator logs give the analyses, the operating points that
-needed gmin stepping (cold), the Newton iterations and the time points, each taken as the last
-count that ngspice printed for a circuit before the next one was loaded. Its CPU time is the
-cpu_s figure that the deck or the command printed. With the total of the whole CI run, the table
+A run is a folder holding run.log (a deck) or command.log (a command bench). Its simulator logs
+give the analyses, the operating points that needed gmin stepping (cold), the Newton iterations
+and the time points, each taken as the last count that ngspice printed for a circuit before the
+next one was loaded. An analysis whose operating point needed no gmin stepping was seeded by a
+nodeset or continued from the point before. Its CPU time is the cpu_s figure that the deck or
+the command printed. With the total of the whole CI run, the table
 gains a line for what no bench log holds (layout, drc, lvs and pex, the unit tests, signoff).
 """
 
@@ -15,6 +17,7 @@ import sys
 from collections import OrderedDict
 
 COUNTS = ("analyses", "cold", "iterations", "points")
+RUN_LOGS = ("run.log", "command.log")
 
 
 class CostError(Exception):
@@ -48,7 +51,7 @@ def run_cost(folder):
                 raise CostError(f"cannot read {os.path.join(root, name)}: {error}") from error
             for key, value in circuit_counts(text).items():
                 totals[key] += value
-            if root == folder and name == "run.log":
+            if root == folder and name in RUN_LOGS:
                 found = re.findall(r"(?m)^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", text)
                 if found:
                     seconds = float(found[-1])
@@ -70,7 +73,7 @@ def collect(build):
         raise CostError(f"no folder {build}")
     table = OrderedDict()
     for root, _, files in sorted(os.walk(build)):
-        if "run.log" not in files:
+        if not any(name in files for name in RUN_LOGS):
             continue
         key = bench_of(root, build)
         if key is None:
@@ -90,19 +93,20 @@ def collect(build):
 
 
 def render(table, total_minutes=None):
-    lines = ["| Configuration | Bench | Runs | Analyses | Cold operating points | Newton iterations | Time points | CPU-minutes |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Configuration | Bench | Runs | Analyses | Cold operating points | Seeded or continued | Newton iterations | Time points | CPU-minutes |",
+             "|---|---|---|---|---|---|---|---|---|"]
     benches = 0.0
     for (config, bench), entry in sorted(table.items()):
         minutes = entry["seconds"] / 60
         benches += minutes
         note = f" ({entry['missing']} runs printed no CPU time)" if entry["missing"] else ""
-        lines.append(f"| {config} | {bench} | {entry['runs']} | {entry['analyses']} | {entry['cold']} | "
+        seeded = max(entry["analyses"] - entry["cold"], 0)
+        lines.append(f"| {config} | {bench} | {entry['runs']} | {entry['analyses']} | {entry['cold']} | {seeded} | "
                      f"{entry['iterations']} | {entry['points']} | {minutes:.1f}{note} |")
-    lines.append(f"| | every bench | | | | | | {benches:.1f} |")
+    lines.append(f"| | every bench | | | | | | | {benches:.1f} |")
     if total_minutes is not None:
-        lines.append(f"| | layout, drawn-block checks, unit tests and signoff | | | | | | {total_minutes - benches:.1f} |")
-        lines.append(f"| | whole run | | | | | | {total_minutes:.1f} |")
+        lines.append(f"| | layout, drawn-block checks, unit tests and signoff | | | | | | | {total_minutes - benches:.1f} |")
+        lines.append(f"| | whole run | | | | | | | {total_minutes:.1f} |")
     return "\n".join(lines)
 
 

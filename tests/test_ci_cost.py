@@ -24,10 +24,18 @@ def test_sub_logs_and_missing_cpu():
     assert stab["missing"] == 1 and stab["seconds"] == 0
 
 
+def test_command_bench_log():
+    stress = ci_cost.collect(BUILD)[("cfg", "stress")]
+    # command.log holds the CPU time; each case's simulator log adds its counts
+    assert (stress["runs"], stress["analyses"], stress["cold"], stress["iterations"], stress["points"]) == (1, 2, 2, 3300, 900)
+    assert stress["seconds"] == 30.0 and stress["missing"] == 0
+
+
 def test_table_sums_to_the_total():
     text = ci_cost.render(ci_cost.collect(BUILD), 10.0)
-    assert "| | every bench | | | | | | 0.2 |" in text
-    assert "| | layout, drawn-block checks, unit tests and signoff | | | | | | 9.8 |" in text
+    assert "| | every bench | | | | | | | 0.7 |" in text
+    assert "| | layout, drawn-block checks, unit tests and signoff | | | | | | | 9.3 |" in text
+    assert "| cfg | ac | 1 | 3 | 1 | 2 | 163 | 40 | 0.2 |" in text
     assert "1 runs printed no CPU time" in text
 
 
