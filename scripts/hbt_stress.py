@@ -88,9 +88,9 @@ def hbt_pins(subcircuits, top, instance, nodes):
 
 # CASES
 # Each case sets the sequence's parameters, any simulator options and its transient. The ramps
-# need no RF time step, so only the settled case, which carries the tone, runs at 10 ps. At the
-# fast corner a 20 ps or 50 ps step left vce_max within 0.1 mV but read the largest reverse V_BE
-# 14 mV low.
+# need no RF time step, so only the settled case, which carries the tone, runs at 50 ps. At the
+# fast corner 10, 20 and 50 ps gave the same vce_max within 0.1 mV. The largest reverse V_BE,
+# which no row holds, reads 14 mV lower at 20 or 50 ps than at 10 ps.
 # At the default reltol the ramp case stopped with 'timestep too small' in the PTAT core about
 # 10 ns after its enable edge at the fast corner, while the core's nodes moved smoothly, so that
 # case runs at 5e-4.
@@ -103,7 +103,7 @@ CASES = {
     "settled": (
         dict(ramp=0, nologic=0, tone=1, t_on="20n", t_off="160n", t_low="110n", t_tone="60n"),
         "",
-        "tran 5p 220n 0 10p\nmeas tran ivcc_end avg i(vvcc) from=205n to=220n",
+        "tran 5p 220n 0 50p\nmeas tran ivcc_end avg i(vvcc) from=205n to=220n",
     ),
     "no_logic": (
         dict(ramp=1, nologic=1, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u"),
