@@ -184,6 +184,10 @@ xkpc pc kick_dn cap_cmim w=12.3u l=12.3u
 xkpm pm kick_dn cap_cmim w=17.4u l=17.4u
 xkvbm vb_m kick_up cap_cmim w=31u l=31u
 xkvbc vb_c kick_up cap_cmim w=31u l=31u
+* floor rests at vcc and would slew about 1 V at I_F, so the floor source would reach rem some
+* 50 ns after the floor sink leaves ir_b, with I_C short by N*I_F all that time. At the slow corner
+* and 0.3 V that added 14 ns to the wake-up.
+xkfloor floor kick_dn cap_cmim w=4.5u l=4.5u                     ; 77.1 ns at slow, 0.3 V (6.5 um: 82.1 ns)
 
 * BASE LINE BLEEDS
 * Equal bleeds on both lines keep I_M - I_C unchanged. The one on vb_c pulls the
