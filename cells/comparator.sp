@@ -14,47 +14,40 @@ xrcas rc vcas gnd rppd w=0.5u l=57u b=0                 ; vcas about 0.3 V below
 xncas vcas nb gnd gnd sg13_hv_nmos w=1u l=1u ng=1
 
 * PREAMPLIFIER
-xq1_1 c1 det te gnd npn13G2 Nx=1       ; 16 per side, the kit mismatch does not scale with Nx
-xq1_2 c1 det te gnd npn13G2 Nx=1
-xq1_3 c1 det te gnd npn13G2 Nx=1
-xq1_4 c1 det te gnd npn13G2 Nx=1
-xq1_5 c1 det te gnd npn13G2 Nx=1
-xq1_6 c1 det te gnd npn13G2 Nx=1
-xq1_7 c1 det te gnd npn13G2 Nx=1
-xq1_8 c1 det te gnd npn13G2 Nx=1
-xq1_9 c1 det te gnd npn13G2 Nx=1
-xq1_10 c1 det te gnd npn13G2 Nx=1
-xq1_11 c1 det te gnd npn13G2 Nx=1
-xq1_12 c1 det te gnd npn13G2 Nx=1
-xq1_13 c1 det te gnd npn13G2 Nx=1
-xq1_14 c1 det te gnd npn13G2 Nx=1
-xq1_15 c1 det te gnd npn13G2 Nx=1
-xq1_16 c1 det te gnd npn13G2 Nx=1
+* An MOS pair, because the kit draws the area of every HBT instance with 10 % sigma whatever its
+* Nx, so an HBT pair would need about 80 devices a side for 0.45 mV at 85 C.
+xm1_1 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20      ; 120 um2 each, 960 um2 a side
+xm1_2 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm1_3 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm1_4 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm1_5 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm1_6 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm1_7 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm1_8 c1 det te gnd sg13_hv_nmos w=120u l=1u ng=20
 
-xq2_1 c2 ref te gnd npn13G2 Nx=1
-xq2_2 c2 ref te gnd npn13G2 Nx=1
-xq2_3 c2 ref te gnd npn13G2 Nx=1
-xq2_4 c2 ref te gnd npn13G2 Nx=1
-xq2_5 c2 ref te gnd npn13G2 Nx=1
-xq2_6 c2 ref te gnd npn13G2 Nx=1
-xq2_7 c2 ref te gnd npn13G2 Nx=1
-xq2_8 c2 ref te gnd npn13G2 Nx=1
-xq2_9 c2 ref te gnd npn13G2 Nx=1
-xq2_10 c2 ref te gnd npn13G2 Nx=1
-xq2_11 c2 ref te gnd npn13G2 Nx=1
-xq2_12 c2 ref te gnd npn13G2 Nx=1
-xq2_13 c2 ref te gnd npn13G2 Nx=1
-xq2_14 c2 ref te gnd npn13G2 Nx=1
-xq2_15 c2 ref te gnd npn13G2 Nx=1
-xq2_16 c2 ref te gnd npn13G2 Nx=1
-
+xm2_1 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm2_2 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm2_3 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm2_4 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm2_5 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm2_6 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm2_7 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
+xm2_8 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
 xntail te nb gnd gnd sg13_hv_nmos w=15u l=1u ng=15     ; 15 x ip_cmp, short so nb charges within a few ns
-xq3 pa vcas c1 gnd npn13G2 Nx=2
-xq4 pb vcas c2 gnd npn13G2 Nx=2
-xrla vcc pa gnd rppd w=1u l=13u b=0                     ; gain about 10
-xrlb vcc pb gnd rppd w=1u l=13u b=0
-xcla vcc pa cap_cmim w=10u l=10u                       ; absorbs latch kickback and detector ripple
-xclb vcc pb cap_cmim w=10u l=10u
+xq3 pa vcas c1 gnd npn13G2 Nx=2 selft=0
+xq4 pb vcas c2 gnd npn13G2 Nx=2 selft=0
+xrla vcc pa gnd rppd w=2u l=60u b=0                     ; gain about 17, 0.5 to 0.7 V drop
+xrlb vcc pb gnd rppd w=2u l=60u b=0
+
+* SECOND STAGE
+* A gain of about 7 ahead of the latch, whose own offset is about 8 mV.
+xntail2 t2 nb gnd gnd sg13_hv_nmos w=10u l=1u ng=10    ; 10 x ip_cmp
+xm3 qa pb t2 gnd sg13_hv_nmos w=80u l=0.5u ng=16         ; 1.6 mV sigma, a tenth of it at the input
+xm4 qb pa t2 gnd sg13_hv_nmos w=80u l=0.5u ng=16
+xr2a vcc qa gnd rppd w=1u l=30u b=0                     ; about 0.4 V drop
+xr2b vcc qb gnd rppd w=1u l=30u b=0
+xcqa vcc qa cap_cmim w=6u l=6u                         ; absorbs latch kickback and detector ripple
+xcqb vcc qb cap_cmim w=6u l=6u
 
 * STANDBY PARKING
 * With cal low the tail, both pair collectors and the cascode bases are tied to det, which the
@@ -73,8 +66,8 @@ xnk2 ck cal_hb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * LATCH
 xnt tn ck gnd gnd sg13_hv_nmos w=4u l=0.45u ng=2
-xna xa pb tn gnd sg13_hv_nmos w=16u l=1u ng=8          ; large area for offset
-xnb xb pa tn gnd sg13_hv_nmos w=16u l=1u ng=8
+xna xa qb tn gnd sg13_hv_nmos w=16u l=1u ng=8          ; large area for offset
+xnb xb qa tn gnd sg13_hv_nmos w=16u l=1u ng=8
 xnla oa ob xa gnd sg13_hv_nmos w=4u l=1u ng=2
 xnlb ob oa xb gnd sg13_hv_nmos w=4u l=1u ng=2
 xpla oa ob vcc vcc sg13_hv_pmos w=4u l=1u ng=2
