@@ -57,10 +57,11 @@ let end_time = (steps + 3)*period + 1n
 * BISECTION
 * det - ref goes down after a high decision and up after a low one, by 8 mV halving at every
 * strobe, so after 13 strobes it is within 2 uV of the trip point over a +-16 mV range.
-* A 1 ns step limit moves the trip point by under 10 uV against 0.1 ns, at a third of the CPU.
+* A 0.5 ns step limit moves the trip point by under 10 uV against 0.1 ns, at half the CPU. At
+* 1 ns one slow sample stopped on a time step too small at a latch edge.
 let vd = 0
 let step = 8m
-tran 1n $&end_time
+tran 0.5n $&end_time
 let k = 1
 while k <= steps
   let last = length(time) - 1
