@@ -38,6 +38,10 @@ cref ref 0 1.2p
 xdut det ref clk_h clk_hb cal_h cal_hb ip_cmp out vcc_cmp 0 comparator
 cout out 0 20f
 
+* Trapezoidal integration stopped some samples on a time step too small while the latch
+* resolved a few microvolts, so the run uses Gear.
+.option method=gear
+
 .control
 set num_threads=1
 let period = 40n
@@ -57,8 +61,7 @@ let end_time = (steps + 3)*period + 1n
 * BISECTION
 * det - ref goes down after a high decision and up after a low one, by 8 mV halving at every
 * strobe, so after 13 strobes it is within 2 uV of the trip point over a +-16 mV range.
-* A 0.5 ns step limit moves the trip point by under 10 uV against 0.1 ns, at half the CPU. At
-* 1 ns one slow sample stopped on a time step too small at a latch edge.
+* A 0.5 ns step limit moves the trip point by under 10 uV against 0.1 ns, at half the CPU.
 let vd = 0
 let step = 8m
 tran 0.5n $&end_time
