@@ -38,9 +38,10 @@ cref ref 0 1.2p
 xdut det ref clk_h clk_hb cal_h cal_hb ip_cmp out vcc_cmp 0 comparator
 cout out 0 20f
 
-* Trapezoidal integration stopped some samples on a time step too small while the latch
-* resolved a few microvolts, so the run uses Gear.
-.option method=gear
+* Some samples stopped on a time step too small at the cascode HBT while the latch resolved a
+* few microvolts (with trapezoidal or Gear integration, and with Nx=4 cascodes). A tighter
+* relative tolerance clears them.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
