@@ -36,7 +36,7 @@ xm2_8 c2 ref te gnd sg13_hv_nmos w=120u l=1u ng=20
 xntail te nb gnd gnd sg13_hv_nmos w=15u l=1u ng=15     ; 15 x ip_cmp, short so nb charges within a few ns
 xq3 pa vcas c1 gnd npn13G2 Nx=2
 xq4 pb vcas c2 gnd npn13G2 Nx=2
-xrla vcc pa gnd rppd w=2u l=60u b=0                     ; gain about 17, 0.5 to 0.7 V drop
+xrla vcc pa gnd rppd w=2u l=60u b=0                     ; gain about 15, 0.5 to 0.7 V drop
 xrlb vcc pb gnd rppd w=2u l=60u b=0
 
 * SECOND STAGE
