@@ -3,14 +3,14 @@ SEMPER-DRIVE comparator offset, clocked bisection at the detector's level
 
 * SUPPLIES, CAL AND STROBE
 * The comparator has its own supply source so that its current can be read. The strobe is high
-* for the last 10 ns of each 40 ns period, so the preamplifier (about 4 ns) settles to well under
+* for the last 8 ns of each 20 ns period, so the preamplifier (about 4 ns) settles to well under
 * a bisection step before each decision.
 vvcc vcc 0 dc {vdd}
 vcmp vcc_cmp 0 dc {vdd}
 vcal_h cal_h 0 dc {vdd}
 vcal_hb cal_hb 0 dc 0
-vclk_h clk_h 0 pulse(0 {vdd} 30n 0.2n 0.2n 9.6n 40n)
-vclk_hb clk_hb 0 pulse({vdd} 0 30n 0.2n 0.2n 9.6n 40n)
+vclk_h clk_h 0 pulse(0 {vdd} 12n 0.2n 0.2n 7.6n 20n)
+vclk_hb clk_hb 0 pulse({vdd} 0 12n 0.2n 0.2n 7.6n 20n)
 
 * BIAS SINK
 * A PTAT 10 uA into a copy of the bias block's sink mirror.
@@ -45,8 +45,8 @@ cout out 0 20f
 
 .control
 set num_threads=1
-let period = 40n
-let steps = 13
+let period = 20n
+let steps = 11
 
 * STOPS
 * The run pauses 1 ns after each strobe ends, while the hold latch keeps the decision, and the
@@ -60,11 +60,12 @@ end
 let end_time = (steps + 3)*period + 1n
 
 * BISECTION
-* det - ref goes down after a high decision and up after a low one, by 8 mV halving at every
-* strobe, so after 13 strobes it is within 2 uV of the trip point over a +-16 mV range.
+* det - ref goes down after a high decision and up after a low one, by 2 mV halving at every
+* strobe, so after 11 strobes it is within 2 uV of the trip point over a +-4 mV range, ten
+* times the offset sigma.
 * A 0.5 ns step limit moves the trip point by under 10 uV against 0.1 ns, at half the CPU.
 let vd = 0
-let step = 8m
+let step = 2m
 tran 0.5n $&end_time
 let k = 1
 while k <= steps
@@ -90,8 +91,8 @@ end
 
 * RANGE
 let trip = vd
-if abs(trip) > 15.9m
-  echo "error: trip point outside the +-16 mV search"
+if abs(trip) > 3.99m
+  echo "error: trip point outside the +-4 mV search"
   quit 1
 end
 
@@ -123,8 +124,8 @@ end
 let offset_mv = 1000*trip
 print offset_mv
 let half = @vcmp[dc]/2
-let edge_low = (steps + 2)*period - 9.9n
-let edge_high = (steps + 3)*period - 9.9n
+let edge_low = (steps + 2)*period - 7.9n
+let edge_high = (steps + 3)*period - 7.9n
 meas tran decision_high_s trig at=$&edge_high targ v(out) val=$&half rise=1 td=$&edge_high
 meas tran decision_low_s trig at=$&edge_low targ v(out) val=$&half fall=1 td=$&edge_low
 let decision_ns = 1e9*max(decision_high_s, decision_low_s)
