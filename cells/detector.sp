@@ -5,9 +5,11 @@
 * threshold moved the trip point from -2.3 dB at -40 C to +1.5 dB at 85 C. The threshold is
 * therefore V_BE/R: the follower xmf holds the V_BE of xq_vbe across xrvbe, and that current
 * flows down the base chain. The same resistor type sets R_th, so only V_BE's slope is left.
-xpip ip_det cal_hb pg vcc sg13_hv_pmos w=2u l=0.45u ng=1
-xpd pg pg vcc vcc sg13_hv_pmos w=4u l=2u ng=1
-xpm cv pg vcc vcc sg13_hv_pmos w=4u l=2u ng=1          ; 10 uA PTAT into xq_vbe
+* The switch sees only vcc less the diode's VSG. At 2 um it starved the bias sink, whose current
+* then followed vcc and moved the threshold by 1.1 mV (0.14 dB) from 2.375 to 2.625 V.
+xpip ip_det cal_hb pg vcc sg13_hv_pmos w=4u l=0.45u ng=1
+xpd pg pg vcc vcc sg13_hv_pmos w=8u l=1u ng=2           ; low VSG leaves the switch its overdrive
+xpm cv pg vcc vcc sg13_hv_pmos w=8u l=1u ng=2           ; 10 uA PTAT into xq_vbe
 xppg pg cal_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1   ; mirror off in standby
 xq_vbe1 cv bv gnd gnd npn13G2 Nx=1                      ; four devices keep VCE = V_BE + V_GS near 1.1 V
 xq_vbe2 cv bv gnd gnd npn13G2 Nx=1
@@ -23,13 +25,13 @@ xncv cv cal_hb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1   ; parks the loop off in 
 * The threshold current flows through xrtop and xrth, so the replica bases sit I*R_th above the
 * detector bases. The decoupling goes to vcc so the bases follow the rail.
 xrtop vcc vbr gnd rppd w=1u l=15.5u b=0                 ; about 80 mV, keeps VCE near 0.9 V
-xrth vbr vbs gnd rppd w=1u l=10.15u b=0                 ; crossing at 88.8 to 89.8 mV a side over process and -40 to 85 C
+xrth vbr vbs gnd rppd w=1u l=9.95u b=0                  ; trip 0.1 dB over the -8.50 dBm of a 10.0 dB part at the tone (tt)
 xcbr vbr vcc cap_cmim w=10u l=10u
 xcbs vbs vcc cap_cmim w=10u l=10u
 
 * DETECTOR PAIR
-xcinp outp bp cap_cmim w=14u l=14u                     ; large against the base capacitance to limit signal loss
-xcinn outn bn cap_cmim w=14u l=14u
+xcinp outp bp cap_cmim w=20u l=20u                     ; base capacitance takes about 3 % of the signal
+xcinn outn bn cap_cmim w=20u l=20u
 xrbp bp vbs gnd rppd w=0.5u l=19u b=0
 xrbn bn vbs gnd rppd w=0.5u l=19u b=0
 xq1_1 vcc bp det gnd npn13G2 Nx=1      ; four per side halve the area mismatch
