@@ -25,7 +25,7 @@ xncv cv cal_hb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1   ; parks the loop off in 
 * The threshold current flows through xrtop and xrth, so the replica bases sit I*R_th above the
 * detector bases. The decoupling goes to vcc so the bases follow the rail.
 xrtop vcc vbr gnd rppd w=1u l=15.5u b=0                 ; about 80 mV, keeps VCE near 0.9 V
-xrth vbr vbs gnd rppd w=1u l=9.95u b=0                  ; trip 0.1 dB over the -8.50 dBm of a 10.0 dB part at the tone (tt)
+xrth vbr vbs gnd rppd w=1u l=9.95u b=0                  ; trip 0.1 dB over the -8.31 dBm of a 10.0 dB part at the tone (tt, extracted core)
 xcbr vbr vcc cap_cmim w=10u l=10u
 xcbs vbs vcc cap_cmim w=10u l=10u
 
