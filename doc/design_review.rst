@@ -326,3 +326,89 @@ by hand and ran no simulation.
        may still break reach_high.
      - Open: ``make crossings`` includes the reach bench but was not run, listed in
        ``signoff/pending``.
+
+Review of the second release's landing, and of the plan changes that close it
+------------------------------------------------------------------------------
+
+These cases came from the review of the landed second release and from the review of the plan
+changes that followed it (the cases 27 to 30 of the same reviews concern the trim and are
+entered with the trim work). Each was fixed in the circuit or the benches, and the table names
+the run that covers it. "CI run" is the clean-clone ``.ci/run`` of CIREV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Every operating point of the whole macro took 1700 to 3200 Newton iterations, so CI took
+       448.7 CPU-minutes against 115. With cal low the sensor's Nx=1 and Nx=2 HBTs carry no
+       current and cannot leave the junction start.
+     - high
+     - Within a run, the first solve of a condition is written (``wrnodev``, or a DC sweep as
+       an ASCII raw file) and scripts/nodeset.py gives every node of it as a ``.nodeset`` to the
+       other analyses of the same condition. The parked HBTs are flagged off for those solves
+       where cal is low. The ac sweep, the sensor, p1db and every stab deck use it, and every
+       bench prints its Newton iterations.
+     - CI run: seeded AC points take 13 iterations and the cost table in the README gives each
+       bench's cold and seeded operating points. Unit tests of scripts/nodeset.py.
+   * - 24
+     - An iteration cost 8.6 ms on the extracted core against 4.5 ms on the schematic, because
+       the drawn tails extracted as 480 finger devices.
+     - medium
+     - The tail units are drawn with four 28 um fingers instead of twelve of 9.33 um, so each
+       tail extracts as 80 devices. Every unit stays a separate instance, so the gcr samples see
+       the same mismatch as before.
+     - signoff run of main_amp.toml and canceller.toml (DRC, LVS, own bench) in the CI run;
+       gcr row with its samples in the CI run.
+   * - 25
+     - Above the knee xqb sat at a VCE near 60 mV and the remainder and canceller lines at zero
+       current, so the loop decks at fast and -40 C timed out, a sweep of V_CTRL to vcc lost
+       its operating point, and a step down from 2.1 V settled in 50 ns.
+     - high
+     - A floor current I_F keeps the canceller reference at N·max(I_R - I_E, I_F), and a
+       follower from a replica of xpf holds xqb out of saturation.
+     - loop_stability_fast_cold row in the CI run (STABFC); vctrl_sweep_fast_cold row (no
+       point lost from 0 V to vcc at fast, 2.375 V, -40 C); doc/vctrl_step.png (35.4 ns down,
+       39.0 ns up at tt).
+   * - 26
+     - The canceller fault was aimed at the gcr row, so signoff reran 30 samples at three
+       corners, 180 operating points.
+     - medium
+     - The same slip now fails the project row gcr_nominal, the gcr bench at tt without
+       samples (two AC points).
+     - faults check of the CI run (FAULTCOST).
+   * - 31
+     - The nodeset rule shortens only repeated solves, and every run still starts cold.
+     - high
+     - The bias one-shot now differentiates en_h, so its node rests at gnd and no longer
+       changes state along the gmin path (a cold solve took 1117 to 1249 iterations against
+       1306 to 1635). Fewer extracted devices cut the cost of every iteration. The fault runs
+       on two operating points. The README's CI table gives every bench's runs, cold and seeded
+       operating points, time points and CPU-minutes, summing to the run's total.
+     - CI run: CICOST.
+   * - 32
+     - A condition defined without en, cal and the tone would let the wake bench seed its
+       en-edge run from the en-high point and read about 12 ns.
+     - high
+     - A condition is one state of every source. No power-down start is seeded: the wake,
+       stress, system, startup and supply runs start cold from their own power-down state. The
+       sensor and p1db seed only analyses of their own condition (the tone is zero at the
+       operating point whatever its amplitude).
+     - wake and stress benches in the CI run; the notes of each seeded bench.
+   * - 33
+     - A 20-unit tail merged into one device with m reads 4.5 times the length mismatch.
+     - medium
+     - No unit was merged. The tails, the mirrors that set N and I_R, the trim DAC and the
+       comparator stay separate instances, and only the drawn fingers changed.
+     - gcr row with its 30 samples a corner in the CI run.
+   * - 34
+     - e = min(1, ...) gives I_C = 0 at 2.1 V, and V_CTRL above 2.1 V had no bench.
+     - medium
+     - The floor clamps e at 1 - 2N·I_F/I_T (about -0.04 dB of maximum gain at the slow
+       corner), and the vsweep bench sweeps V_CTRL from 0 V to vcc.
+     - vctrl_sweep_fast_cold row and stab at fast and -40 C in the CI run.

@@ -562,3 +562,104 @@ Every figure below was measured on the extraction of main_amp and canceller with
   fast from the CI run. The stress figures after the parking change were read per device and
   case from the bench's logs; the VCE and supply-current waveforms through power-down were not
   plotted after that change.
+
+## Second release, closing: operating points and the converter above the knee
+
+### Operating points
+
+- KLU took about 35 % less CPU for a cold operating point of the whole macro and about 21 % less
+  for a transient iteration than Sparse 1.3 (extracted core, tt), with the gcr figure the same to
+  nine digits. In the first CI run with it, cold operating points were lost at the slow corner
+  (wake, system, startup, stab, stress), at fast and 85 C (supply), at ss, 2.625 V and 27 C
+  (reach) and in 15 of the 90 gcr samples: gmin, true gmin and source stepping failed, and the
+  transient operating point stopped on a singular matrix inside a kit resistor. The wake deck's
+  power-down point at slow and 2.1 V took 753 iterations with Sparse 1.3 and failed with KLU. So
+  every simulation is back on Sparse 1.3.
+- Within a run, the first solve of a condition is written by `wrnodev` (or, after a DC sweep, as
+  an ASCII raw file), and scripts/nodeset.py writes a copy of the run's circuit with every node
+  as a `.nodeset`, which the deck sources for its other analyses. With the circuit nodes alone
+  (no nodes inside the kit's subcircuits) a seeded point at the slow corner and 85 C still fell
+  back to gmin stepping and took 2103 iterations. With every node that ngspice writes, except the
+  internals of compiled devices, it took 26. KLU cannot add the matrix entries that a nodeset
+  needs ("KLU mode cannot create a new element"), so the seeded circuit always names Sparse 1.3.
+- With cal low, the 54 detector and comparator HBTs of Nx under 4 are flagged off for the seeded
+  solves. A seeded transient at tt took 129 iterations with them off and fell to gmin stepping
+  without. On a cold start the flags alone gave nothing (more iterations, not fewer), and so did
+  itl1, itl2, gminfactor and noopiter, so the cold start keeps the defaults.
+- The ac bench solves every control point in one DC sweep from 0.3 to 2.1 V (2946 iterations for
+  37 points, the first one cold) and seeds each AC point from its own sweep point (13 iterations).
+  At tt it gave the same five figures as the run of d2111b8 to the printed digits. Parsing the
+  seeded circuit (about 3 s a point) now costs more than its solve.
+- The sensor and p1db benches solve one operating point and seed every other analysis from it,
+  because the tone is zero at the operating point whatever its amplitude. The sensor keeps its
+  HBTs conducting (cal high), so none is flagged off there.
+- Every deck of the stab bench solves its condition cold once and runs its eight or twelve loop
+  and mu sweeps seeded from it. At fast and -40 C the nine decks took 1004 to 1287 iterations
+  cold and 96 to 144 in their seeded sweeps, 169 CPU-s in all (signoff sim at that crossing),
+  where the run of d2111b8 passed a 20-minute guard on one deck. The guard in seconds is gone: a
+  deck that falls through to the transient operating point or leaves a solve unconverged fails.
+  The probe nodes are named cut_LOOP, because ngspice took `.probe` inside a hierarchical name on
+  a `.nodeset` line for the `.probe` command and dropped that nodeset.
+- The bias one-shot now differentiates en_h through a 36 um MIM and a 28 kohm rppd, so its node
+  rests at gnd in both states and no longer changes state along the gmin path. Its pulse is
+  49.9 ns at tt (49.5 ns before) and a cold operating point took 1117 to 1249 iterations against
+  1306 to 1635 before, with the same solution.
+- The drawn tail units have four 28 um fingers instead of twelve of 9.33 um, so Magic extracts
+  80 devices a tail instead of 240. Both drawn cells pass DRC and LVS (signoff run of
+  main_amp.toml and canceller.toml). The larger drain area lowered ac.cm_margin_db at slow from
+  11.08 to 10.71 dB (signoff sim, extracted core), still over its 10 dB row.
+
+### The converter above the knee
+
+- Above the knee xpf carried nothing, so rem, pc and vb_c rested at zero current, and xqb was
+  pulled into deep saturation (VCE near 60 mV). At fast and -40 C that lost the operating point
+  of the loop decks and of a sweep of V_CTRL to vcc. Two changes mend it. A twin of the full-scale
+  mirror takes I_F (about 1.25 uA at code 16) out of ir_b, and a 1:1 PMOS mirror puts it back
+  into rem, so I_C = N·max(I_R − I_E, I_F) and no line of the converter rests at zero. A
+  follower from a replica of xpf supplies what xqb asks beyond ir_b and holds its VCE at about
+  0.4 V or more, while xpf stays off.
+- A DC sweep of V_CTRL from 0 V to vcc in 50 mV steps at the fast corner, 2.375 V and -40 C,
+  with the transient operating point turned off, now solves all 48 points, with xqb's VCE at
+  least 0.579 V (vsweep bench, schematic, 15 CPU-s). It stays as the project row
+  vctrl_sweep_fast_cold.
+- The floor costs maximum gain: S21 at 2.1 V at the slow corner went from 9.37 to 9.33 dB.
+- After a V_CTRL step from 2.1 V to 0.3 V at tt the gain settles within 0.5 dB in 35.4 ns, and
+  after the step back in 39.0 ns (doc/vctrl_step.png, made by `make plot-step` with
+  scripts/plot_step.py from benches/vctrl_step.sp, extracted core). Before the floor the step
+  down took 50 ns, since vb_c started to rise only 43 ns after the step. Now the output stays at
+  the old gain for about 12 ns and then falls through 20 dB in about 20 ns.
+
+### Time step
+
+A 20 ps step instead of 10 ps was run for each transient figure, one bench at one corner.
+
+| Bench | Corner | Figure | 10 ps | 20 ps | Step kept |
+|---|---|---|---|---|---|
+| sensor | tt | compression at the lower level | 0.227 dB | 0.394 dB | 10 ps |
+| p1db | slow, 85 C | op1db_dbm | -1.839 dBm (2 ps: -1.759) | -2.081 dBm | 10 ps, from 2 ps |
+| system | tt | gain_db (second-release cells) | | -0.37 dB from 10 ps | 10 ps |
+| wake | slow, 0.3 V | wake time (second-release cells) | 155.2 ns | 156.3 ns | 10 ps |
+| stress | fast | vce_max_v, settled case | 1.4285 V | 1.4284 V | 50 ps |
+
+The p1db sweep ran at 2 ps before, because its transient had no maximum step. At 10 ps it reads
+0.08 dB lower than at 2 ps, under the figure's 0.1 dB, in 112 CPU-s instead of 365. The stress
+bench's settled case runs at 50 ps: at the fast corner it gave vce_max 1.4284 V at 50 ps,
+1.4284 V at 20 ps and 1.4285 V at 10 ps. The largest reverse V_BE, which no row holds, read
+0.4246, 0.4241 and 0.4383 V. A CI run with the settled case at 10 ps spent 26 CPU-minutes on
+the stress bench, so the step stays at 50 ps for vce_max, and the reverse V_BE is read as about
+14 mV low. The sensor, p1db, stress and ac comparisons above used KLU, the wake and system ones
+Sparse 1.3.
+
+### Wake-up with the floor
+
+- The first CI run with the floor gave 92.7 ns at slow and 0.3 V, against 85.4 ns before, and
+  14.3 dB of overshoot against 12.1 dB. The same deck at slow and 0.3 V alone gave 92.7 ns with
+  the floor, 78.8 ns with the gain_ctrl cell from before the floor, and 92.1 ns with the bias
+  cell from before the one-shot change, so the floor was the cause. The node waveforms showed
+  vb_c 2.4 mV low at 60 ns and 1 mV low at 80 ns, which at 0.3 V holds the gain 1 to 3 dB over
+  its final value. The floor node rests at vcc in power-down and slewed about 1 V at I_F, so the
+  floor's source into rem arrived about 50 ns after its sink from ir_b.
+- A 4.5 um MIM from the falling kick line now lowers the floor node at en, as the other lines
+  are kicked. The wake at slow and 0.3 V became 77.1 ns with 12.5 dB of overshoot. A 6.5 um
+  kick gave 82.1 ns and 8.2 dB, since it drives the node past its level and I_C runs high for a
+  while.
