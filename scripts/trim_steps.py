@@ -1,16 +1,18 @@
-"""Trim gain steps from S21 at every code.
+"""Trim gain steps from S21 at the codes a reach run solved.
 
     python3 trim_steps.py CODES_FILE TARGET_DB WINDOW_DB
 
-CODES_FILE holds a header line and then "code s21_db" for every code 0 to 31. A part of the
-run's process and supply lands on a code whose S21 lies within WINDOW_DB of TARGET_DB, so the
-largest step is taken over every step from code n to n + 1 whose span meets that window.
+CODES_FILE holds a header line and then "code s21_db" for each code solved, in any order, codes
+0, 16 and 31 among them. A part of the run's process and supply lands on a code whose S21 lies
+within WINDOW_DB of TARGET_DB, so the largest step is taken over every step from code n to n + 1
+whose span meets that window. Every such step must have both its codes solved.
 """
 
 import math
 import sys
 
 CODES = 32
+REQUIRED = (0, 16, 31)
 
 
 class StepError(Exception):
@@ -36,28 +38,46 @@ def read_codes(path):
         if not math.isfinite(gain) or code in gains or not 0 <= code < CODES:
             raise StepError(f"bad or repeated code in {path}: {line}")
         gains[code] = gain
-    if sorted(gains) != list(range(CODES)):
-        raise StepError(f"{path} lacks codes {sorted(set(range(CODES)) - set(gains))}")
-    return [gains[code] for code in range(CODES)]
+    missing = [code for code in REQUIRED if code not in gains]
+    if missing:
+        raise StepError(f"{path} lacks codes {missing}")
+    return gains
+
+
+def meets(first, second, low, high):
+    return max(first, second) >= low and min(first, second) <= high
 
 
 def figures(gains, target, window):
-    steps = [gains[code + 1] - gains[code] for code in range(CODES - 1)]
-    landing = [code for code in range(CODES - 1)
-               if max(gains[code], gains[code + 1]) >= target - window
-               and min(gains[code], gains[code + 1]) <= target + window]
+    """gains maps each solved code to its S21 in dB."""
+    low, high = target - window, target + window
+    codes = sorted(gains)
+
+    # every unsolved code must lie between solved codes wholly outside the window
+    for first, second in zip(codes, codes[1:]):
+        if second == first + 1:
+            continue
+        if gains[second] < gains[first] or meets(gains[first], gains[second], low, high):
+            raise StepError(f"codes {first + 1} to {second - 1} are not solved and may meet {target} dB +/- {window} dB")
+
+    steps = {code: gains[code + 1] - gains[code] for code in codes if code + 1 in gains}
+    landing = [code for code in steps if meets(gains[code], gains[code + 1], low, high)]
     if not landing:
         raise StepError(f"no step meets {target} dB +/- {window} dB")
     worst = max(landing, key=lambda code: steps[code])
-    land = min(range(CODES), key=lambda code: abs(gains[code] - target))
-    least = min(range(CODES - 1), key=lambda code: steps[code])
+    least = min(steps, key=lambda code: steps[code])
+    land = min(codes, key=lambda code: abs(gains[code] - target))
+    land_step = land if land in steps else land - 1
+    if land_step not in steps:
+        raise StepError(f"the step at landing code {land} is not solved")
     return {
         "step_max_db": steps[worst],
         "step_max_code": worst,
         "land_code": land,
-        "land_step_db": steps[min(land, CODES - 2)],
+        "land_step_db": steps[land_step],
         "step_min_db": steps[least],
         "step_min_code": least,
+        "window_codes": len(landing),
     }
 
 

@@ -10,7 +10,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def ramp(step, jump_code=None, jump=0.0):
-    return [8.0 + step*code + (jump if jump_code is not None and code > jump_code else 0.0) for code in range(32)]
+    return {code: 8.0 + step*code + (jump if jump_code is not None and code > jump_code else 0.0) for code in range(32)}
 
 
 def test_known_case_file():
@@ -60,3 +60,26 @@ def test_garbled_line_fails(tmp_path):
     with pytest.raises(trim_steps.StepError):
         trim_steps.read_codes(str(path))
     assert trim_steps.main(["trim_steps.py", str(path), "10", "0.5"]) == 1
+
+
+def test_solved_window_alone_is_enough():
+    full = ramp(0.2)
+    gains = {code: full[code] for code in (0, 16, 31, 6, 7, 8, 9, 10, 11, 12, 13)}
+    result = trim_steps.figures(gains, 10.0, 0.5)
+    assert result["step_max_db"] == pytest.approx(0.2)
+    assert result["land_code"] == 10
+    assert result["window_codes"] == 6
+
+
+def test_unsolved_code_in_window_fails():
+    full = ramp(0.2)
+    gains = {code: full[code] for code in (0, 16, 31, 7, 8, 9, 11, 12, 13)}
+    with pytest.raises(trim_steps.StepError):
+        trim_steps.figures(gains, 10.0, 0.5)
+
+
+def test_window_edge_not_solved_fails():
+    full = ramp(0.2)
+    gains = {code: full[code] for code in (0, 16, 31, 8, 9, 10, 11, 12, 13)}
+    with pytest.raises(trim_steps.StepError):
+        trim_steps.figures(gains, 10.0, 0.5)
