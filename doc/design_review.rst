@@ -412,3 +412,50 @@ the run that covers it. "CI run" is the clean-clone ``.ci/run`` of CIREV.
      - The floor clamps e at 1 - 2N·I_F/I_T (about -0.04 dB of maximum gain at the slow
        corner), and the vsweep bench sweeps V_CTRL from 0 V to vcc.
      - vctrl_sweep_fast_cold row and stab at fast and -40 C in the CI run.
+
+Trim accuracy
+-------------
+
+The cases 27 to 30 of the same reviews concern the trim. Each was fixed in the blocks, and the
+table names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - At the -18 dBm tone the pairs are 0.2 to 0.5 dB compressed, so a threshold set for -8 dBm
+       of output leaves the small-signal S21 that much over 10.0 dB.
+     - high
+     - The threshold is set for the output that a part with 10.0 dB of small-signal S21 gives at
+       the tone, compression included, about 0.1 dB over it. The sensor bench aims the tone at
+       the outputs of a 9.5 dB and a 10.5 dB part and prints the compression at codes 0, 16 and
+       31.
+     - sensor_below, sensor_above, sensor_level_low and sensor_level_high rows in the CI run;
+       the trim budget table in the design notes.
+   * - 28
+     - With I_T scaled by (20 + code)/36 the steps reach 0.32 dB at codes 4 to 10, where fast
+       parts land.
+     - high
+     - A DAC of coarse and fine mirror ratios in product, tapered so that the steps stay near
+       0.2 dB, with S21 at code 16 centred near 10.0 dB at tt.
+     - trim_step, reach_low and reach_high rows in the CI run (six process and supply
+       conditions at 27 C).
+   * - 29
+     - The comparator's offset was about 1.3 mV sigma against 0.6 mV.
+     - medium
+     - A MOS input pair of eight 120 um by 1 um devices a side and a second gain stage ahead of
+       the latch.
+     - comparator_offset row, 30 samples at tt, slow and fast (sigma) in the CI run.
+   * - 30
+     - The trim budget reached about 1.2 dB at ff, 2.625 V, with a stale 0.83 dB row in the plan.
+     - high
+     - Each term measured at every process and supply at 27 C, the threshold's supply
+       dependence removed from the detector bias, and the DAC and the comparator above.
+     - the trim budget table in the design notes (0.44 dB at most); trim_model and trim_tt,
+       which wait for the model and trim_sar.

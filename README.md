@@ -94,15 +94,19 @@ bench at typical of the same CI run, extracted core.
   canceller's go to the opposite ones, and one CB cascode pair into 60 ohm loads serves both.
   Both cells are drawn in Magic (layout/), and every row simulates their extraction.
 - **Gain law.** gain_ctrl sets the main tail I_M = I_T(1+e)/2 and the canceller tail
-  I_C = I_T(1-e)/2 with e = min(1, exp((V_CTRL - V_knee)/V_g)), V_knee = 0.78 vcc and
+  I_C = I_T(1-e)/2 with e = min(e_max, exp((V_CTRL - V_knee)/V_g)), V_knee = 0.78 vcc and
   V_g set by an rppd over rsil scaler for 60 mV/dB. The output current is I_T e and
-  I_M + I_C stays at I_T, so the supply current and the load drop do not move with gain.
+  I_M + I_C stays at I_T, so the supply current and the load drop do not move with gain. A floor
+  current I_F keeps the canceller reference at N·max(I_R - I_E, I_F), so e_max = 1 - 2N·I_F/I_T
+  and no converter line rests at zero current above the knee, and a follower keeps the
+  exponential pair out of saturation. V_CTRL may sit anywhere from 0 V to vcc.
 - **Tails and wake-up.** Both tails are 20 units of sg13_hv NMOS against a one-unit reference.
   I_T reaches the main reference through a copy of the fold that forms the canceller's remainder,
   so both tail lines pass the same stages and settle together at enable. Capacitors from a local
   edge start each line near its threshold.
-- **Bias and trim.** A PTAT core with start-up feeds the trim DAC, which scales I_T by
-  (20 + code)/36, and regulated lines for the cascode (2 V_BE + 0.25 V), the CE bases
+- **Bias and trim.** A PTAT core with start-up feeds the trim DAC, which scales I_T by the
+  product of a coarse ratio (t4, t3) and a fine one (t2 to t0), tapered so that each code moves
+  the gain by about 0.16 to 0.23 dB, and regulated lines for the cascode (2 V_BE + 0.25 V), the CE bases
   (V_BE + 0.45 V) and the balun bases (V_BE + 0.65 V). Every regulator and the converter's
   reference loop has its phase margin measured by double injection.
 - **Power-down.** One rppd string parks v_cas, v_ce and v_bal at 0.75, 0.40 and 0.50 of vcc, with
@@ -112,16 +116,17 @@ bench at typical of the same CI run, extracted core.
   for the enable edge. At disable these switches change over only once a sense device on the
   tail base line sees the balun tail off, so the balun never draws its 4 mA from v_cas.
 - **Trim sensor.** With cal high, an AC-coupled full-wave HBT detector on the outputs and its
-  replica feed an HBT preamplifier and a latch strobed by cmp_clk. cmp_out is high when the
-  output is above 89.9 mV a side, half a trim step over the -8 dBm target. The replica's base
+  replica feed a two-stage MOS preamplifier and a latch strobed by cmp_clk. cmp_out is high when
+  the output is above the output that a part with 10.0 dB of small-signal S21 gives at the
+  tester's -18 dBm tone, compression included (about -8.3 dBm), by about half a trim step. The replica's base
   offset is a V_BE/R current through R_th, because the detector's output for a fixed amplitude
   falls with temperature and a PTAT offset moved the trip point by -2.3 to +1.5 dB over
   -40 to 85 C.
 
-S21 at code 16 sits about 0.8 dB over the 10.0 dB trim target at typical (10.80 dB, extracted), because at 27 C the
-slow process at 2.375 V gains little above code 16 and needs the headroom. Codes 0 and 31 bracket
-the target at every process and supply (reach rows), and the search brings each part down to the
-detector threshold.
+S21 at code 16 sits near the 10.0 dB trim target at typical (about 10.1 dB, extracted, 27 C).
+Codes 0 and 31 bracket the target at every process and supply with at least 1 dB to spare
+(reach rows), and the search brings each part down to the detector threshold. The trim error
+budget (design notes, Trim accuracy) closes at 0.44 dB or less at every process and supply.
 
 The trim logic (trim_sar) and the real-number model are not built yet, so the trim code is a
 static input here. When trim_sar comes, its load input will be synchronous, so the host must give
@@ -139,7 +144,7 @@ make test     # unit tests, make layout, then signoff run on every configuration
 
 `make test` is what `.ci/run` calls. `make bench BENCH=wake CORNER=slow` runs any other bench at
 one corner while designing. `make layout` writes build/layout/main_amp.gds and canceller.gds
-from the Magic scripts, `make layout-png`, `make plot` and `make plot-wake` redraw the pictures in
+from the Magic scripts, `make layout-png`, `make plot`, `make plot-wake` and `make plot-step` redraw the pictures in
 doc/, and `make crossings` runs each block's shortest bench once at the five crossings into
 doc/crossings.md.
 
@@ -156,7 +161,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 |---|---|---|---|
 | rf_in | input | RF | Single-ended input, 50 ohm on chip to gnd, AC-coupled to the balun |
 | out_p, out_n | output | RF | Differential output into 100 ohm, DC about vcc - 0.6 V |
-| v_ctrl | input | 0.3 to 2.1 V | Gain control, about 120 kohm in a block deck of gain_ctrl |
+| v_ctrl | input | 0 V to vcc | Gain control, dB-linear from 0.3 to 2.1 V, about 120 kohm in a block deck of gain_ctrl |
 | en | input | 1.2 V logic | High turns the driver on, low is power-down |
 | cal | input | 1.2 V logic | High powers the trim sensor |
 | trim4 .. trim0 | input | 1.2 V logic | Main-bias trim code, gain rises with the code, 16 is mid-scale |

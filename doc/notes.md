@@ -663,3 +663,123 @@ Sparse 1.3.
   are kicked. The wake at slow and 0.3 V became 77.1 ns with 12.5 dB of overshoot. A 6.5 um
   kick gave 82.1 ns and 8.2 dB, since it drives the node past its level and I_C runs high for a
   while.
+
+## Trim accuracy
+
+### Comparator offset
+
+- The first cut measured about 1.3 mV of offset sigma against the 0.6 mV of the trim budget. A
+  clocked bisection of the old cell (benches/comparator_offset.sp, 30 samples) gave 1.357 mV at
+  tt, 1.180 mV at slow and 1.647 mV at fast. The 16-device HBT pair gave about 1.03 mV at tt
+  (each kit HBT instance carries about 10 % area sigma), the latch about 0.73 mV referred to the
+  input, and the loads and cascodes 0.2 mV. An HBT pair small enough in offset at 85 C would
+  need about 80 devices a side.
+- The input pair is now MOS, eight separate 120 um by 1 um devices a side, under the HBT
+  cascodes, with rppd loads for a gain of about 15. A second MOS stage (80 um by 0.5 um a side,
+  100 uA) with 6 um MIM caps against the latch kickback follows it, so the latch's 8 mV or so
+  falls to about 0.08 mV at the input. The ports and the parking are unchanged. The only HBTs
+  left are the Nx=2 cascodes, which scripts/nodeset.py still flags off with cal low.
+- A first MOS pair of 40 um by 3 um ran in strong inversion and gave a gain of only 7. The same
+  area at 1 um length runs in weak inversion.
+- The bench bisects det - ref inside one transient: the run stops 1 ns after each strobe, sets
+  the next input and resumes, eleven decisions from 2 mV down, then three check strobes at
+  +0.5, -0.5 and +0.5 mV that must decide high, low and high. det and ref sit at the replica
+  level through 650 ohm and 1.2 pF each, as the detector drives them. A source of +1 mV in
+  series with det read -0.998 mV, and -2.5 mV read +2.502 mV. The detector itself is not in the
+  bench, because its cold operating point with no tone failed in some samples, so a copy of its
+  replica side sets the level (within 5 to 14 mV of the detector's at the three corners).
+- One or two samples in 30 stopped on "timestep too small" at a cascode HBT while the latch
+  resolved a few microvolts. Gear integration, the cascodes without self-heating, Nx=4 cascodes
+  and small caps on the first-stage outputs each moved the stop to another sample, and Gear with
+  reltol=1e-4 clears it. The root cause was not found.
+- Offset sigma over 30 samples: 0.339 mV at tt, 0.307 mV at slow, 0.380 mV at fast (signoff sim,
+  comparator_offset, 40 ns strobe period and 13 decisions; the 20 ns period with 11 decisions in
+  the bench now gave 0.3386, 0.3065 and 0.3803 mV). Decision time is 1.6 to 1.7 ns at 0.5 mV
+  overdrive, and the comparator draws 310 to 346 uA at tt. Each sample costs about 4 s of CPU.
+
+### Detector threshold
+
+- The detector's bias switch xpip had only vcc less the diode's gate drive, so it starved the
+  bias sink (ip_det at 47 mV at 2.375 V) and the threshold followed vcc by 1.1 mV, 0.14 dB from
+  2.375 to 2.625 V, nearly all of the threshold's spread over process and supply at 27 C. The
+  switch is now 4 um wide and the mirror 8/1 um. The spread measured by benches/threshold.sp
+  (the sensor blocks alone, an ideal drive in 0.25 dB steps, det - ref interpolated to zero) went
+  from 0.142 dB to 0.110 dB: tt -8.409 dBm, slow -8.361 and -8.340 dBm, fast -8.450 and
+  -8.435 dBm at 2.375 and 2.625 V (xrth at 9.70 um; the cell now has 9.95 um, about 0.15 dB
+  higher). What is left is process, about 0.05 dB from xq_vbe and 0.04 dB from the detector's
+  conversion. The spread was 0.14 dB before, not the 0.65 to 0.7 dB that the budget had by hand.
+- The coupling caps are 20 um instead of 14 um, so the base capacitance takes about 3 % of the
+  signal instead of 6 %.
+- xrth is 9.95 um instead of 10.15 um. A part with 10.0 dB of small-signal S21 gives -8.31 dBm
+  at the -18 dBm tone at tt (extracted core), and the whole-circuit trip is -8.22 dBm, 0.094 dB
+  over it, about half a trim step. In the whole circuit the trip sits 0.06 dB higher than in the
+  block bench (tt, schematic), and that difference has not been traced.
+- The sensor bench solves codes 0, 31 and 16 once each, seeds their AC and 4 ns tone runs, and
+  prints the compression at each code. It interpolates the output at the tone over S21 across the
+  three codes to aim at the output of a 9.5 dB, a 10.0 dB and a 10.5 dB part, and cmp_out must be
+  low at the first and high at the last. The rows sensor_level_low and sensor_level_high hold the
+  level reached within 0.1 dB of its aim. The interpolation across the 3.5 dB from code 0 to
+  code 16 has not been checked against a part trimmed to a code between them.
+- With the larger coupling caps the detector bases fall about 0.6 V under vbs for about 6 ns
+  after enable (3 ns before).
+- A cold solve at code 0 at slow, 27 C, 2.375 V failed once on the schematic with KLU, and the
+  bench then stopped on a NaN nodeset, so it failed instead of passing.
+
+### Trim DAC
+
+- With I_T scaled by (20 + code)/36 the gain steps grew toward code 0, to 0.28 to 0.32 dB at the
+  codes where fast parts landed (tt, schematic, before). I_T is now the product of a coarse
+  ratio set by t4 and t3 and a fine one set by t2 to t0. The coarse levels are 54, 79, 116 and
+  189 half units, a ratio that grows with current, where the gain moves less per dB of I_T (about
+  0.75 at low current against 0.52 at high current). The fine mirror takes 31, 27 and 24 units
+  plus the fine code in the three lower segments and 20 plus the fine code in the top one, so the
+  lower segments take finer steps. The code switches sit in the gates, so every leg of a mirror
+  has its drain on the same node. Drain switches left the coarse ratio 0.7 % short, and the
+  steps at the segment boundaries came out at only 0.13 to 0.16 dB.
+- S21 at code 16 is centred near 10.0 dB at tt (10.12 dB, extracted core, 27 C, 2.5 V), about
+  91 uA from the DAC against 100 uA before. That costs P1dB: -3.39 dBm at slow and 85 C
+  (signoff sim, extracted core) against -1.84 dBm, 0.61 dB inside the -4 dBm row.
+- The reach bench settles every code in one transient without a tone: the bits visit the codes
+  in Gray order on 10 ns plateaus, one level shifter a step, and each AC point is seeded from the
+  end of its plateau. It solves codes 0, 16 and 31 and then the codes whose S21 lies within
+  0.5 dB of 10.0 dB, and scripts/trim_steps.py prints the largest step among them
+  (step_max_db, row trim_step at most 0.25 dB). A DC sweep over the codes flipped a level
+  shifter inside one point and sent Newton into gmin stepping at most codes, which is why the
+  staircase is a transient. About 50 CPU-s a run, against about 7 s for the old two-point bench.
+
+Reach bench, extracted core, 27 C (runs on the trim DAC branch before the comparator and the
+threshold were merged, signoff sim at each process and supply):
+
+| Process, vcc | S21 code 0 | code 16 | code 31 | Landing code | Largest step where parts land | reach_low | reach_high |
+|---|---|---|---|---|---|---|---|
+| tt, 2.5 V | 7.09 dB | 10.12 dB | 13.03 dB | 15 | 0.227 dB | 2.91 dB | 3.03 dB |
+| slow, 2.375 V | 5.18 dB | 8.24 dB | 11.10 dB | 25 | 0.231 dB | 4.82 dB | 1.10 dB |
+| slow, 2.625 V | 5.57 dB | 8.57 dB | 11.39 dB | 24 | 0.228 dB | 4.43 dB | 1.39 dB |
+| fast, 2.375 V | 8.57 dB | 11.66 dB | 14.67 dB | 8 | 0.227 dB | 1.43 dB | 4.67 dB |
+| fast, 2.625 V | 8.91 dB | 11.96 dB | 14.94 dB | 6 | 0.225 dB | 1.09 dB | 4.94 dB |
+
+### Trim error budget
+
+Each term is taken at 27 C at every process and supply. The landing code and the largest step
+among the codes where a part of that process and supply can land come from the reach runs above.
+The sensor bench (signoff sim at each process and supply, extracted core, the merged cells)
+gives the compression at codes 0, 16 and 31, interpolated to the landing code, and the whole
+circuit's trip point over the output of a part with 10.0 dB of small-signal S21 at the tone,
+which holds the threshold's spread and the compression of that part together. The detector slope
+is det - ref between the two sensor levels, and the comparator term is three times the offset
+sigma of its corner (30 samples) over that slope. The total adds half the largest step, the
+trip's distance and the comparator term, which is more than the worst case of a search that
+keeps the largest code not over the trip.
+
+| Process, vcc | Landing code | Step there (dB) | Largest step where parts land (dB) | Compression at the landing code (dB) | Trip over a 10.0 dB part (dB) | Detector slope (mV/dB) | Comparator, 3 sigma (dB) | Total (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 2.5 V | 15 | 0.164 | 0.227 | 0.317 | +0.116 | 7.43 | 0.137 | 0.37 |
+| slow, 2.375 V | 25 | 0.214 | 0.231 | 0.228 | +0.113 | 7.38 | 0.125 | 0.35 |
+| slow, 2.625 V | 24 | 0.228 | 0.228 | 0.227 | +0.129 | 7.42 | 0.124 | 0.37 |
+| fast, 2.375 V | 8 | 0.227 | 0.227 | 0.413 | +0.158 | 7.40 | 0.154 | 0.43 |
+| fast, 2.625 V | 6 | 0.168 | 0.225 | 0.421 | +0.177 | 7.41 | 0.154 | 0.44 |
+
+The budget closes at 0.44 dB or less, under the 0.9 dB asked before the model is built. Not in
+it: the detector pair's own mismatch and the replica's, which no bench here samples yet (the
+model's trim_model row takes its samples), and the S21 of a trimmed part measured by a real
+search, which comes with trim_sar.
