@@ -57,6 +57,38 @@ alter @q.xdut.xdet.xq4_1.qnpn13g2[off] = 1
 alter @q.xdut.xdet.xq4_2.qnpn13g2[off] = 1
 alter @q.xdut.xdet.xq4_3.qnpn13g2[off] = 1
 alter @q.xdut.xdet.xq4_4.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_1.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_2.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_3.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_4.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_5.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_6.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_7.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_8.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_9.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_10.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_11.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_12.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_13.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_14.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_15.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq1_16.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_1.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_2.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_3.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_4.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_5.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_6.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_7.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_8.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_9.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_10.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_11.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_12.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_13.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_14.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_15.qnpn13g2[off] = 1
+alter @q.xdut.xcmp.xq2_16.qnpn13g2[off] = 1
 alter @q.xdut.xcmp.xq3.qnpn13g2[off] = 1
 alter @q.xdut.xcmp.xq4.qnpn13g2[off] = 1
 
