@@ -1,66 +1,32 @@
 .subckt trim_dac ip_dac t4_h t3_h t2_h t1_h t0_h en_h en_hb ir_f ir_a ir_b vcc gnd
 
 * INPUT DIODE
-* 40 um at 50 uA, so a 1 um leg of the same length carries 1.25 uA.
 xpin1 ip_dac ip_dac vcc vcc sg13_hv_pmos w=20u l=1u ng=2       ; short, so ip_dac slews in a few ns
 xpin2 ip_dac ip_dac vcc vcc sg13_hv_pmos w=20u l=1u ng=2
+xpcopy1 nref ip_dac vcc vcc sg13_hv_pmos w=20u l=1u ng=2       ; 1:1, 50 uA into the code mirror
+xpcopy2 nref ip_dac vcc vcc sg13_hv_pmos w=20u l=1u ng=2
 
-* CODE INVERTERS
-xit4p t4_l t4_h vcc vcc sg13_hv_pmos w=2u l=0.5u
-xit4n t4_l t4_h gnd gnd sg13_hv_nmos w=1u l=0.5u
-xit3p t3_l t3_h vcc vcc sg13_hv_pmos w=2u l=0.5u
-xit3n t3_l t3_h gnd gnd sg13_hv_nmos w=1u l=0.5u
-xit2p t2_l t2_h vcc vcc sg13_hv_pmos w=2u l=0.5u
-xit2n t2_l t2_h gnd gnd sg13_hv_nmos w=1u l=0.5u
-xit1p t1_l t1_h vcc vcc sg13_hv_pmos w=2u l=0.5u
-xit1n t1_l t1_h gnd gnd sg13_hv_nmos w=1u l=0.5u
-xit0p t0_l t0_h vcc vcc sg13_hv_pmos w=2u l=0.5u
-xit0n t0_l t0_h gnd gnd sg13_hv_nmos w=1u l=0.5u
+* CODE MIRROR
+* I_T scales by (20 + code)/36, 0.56 to 1.42, so codes 0 and 31 bracket the slow and fast
+* processes at 27 C with the trim target between them.
+xnref nref nref gnd gnd sg13_hv_nmos w=18u l=2u ng=18           ; 18 fingers of 1 um, 2.8 uA each
+xnfix bfix nref gnd gnd sg13_hv_nmos w=20u l=2u ng=20           ; 20 fingers for the offset
+xnb4 b4 nref gnd gnd sg13_hv_nmos w=16u l=2u ng=16
+xnb3 b3 nref gnd gnd sg13_hv_nmos w=8u l=2u ng=8
+xnb2 b2 nref gnd gnd sg13_hv_nmos w=4u l=2u ng=4
+xnb1 b1 nref gnd gnd sg13_hv_nmos w=2u l=2u ng=2
+xnb0 b0 nref gnd gnd sg13_hv_nmos w=1u l=2u ng=1
 
-* COARSE SEGMENTS, T4 AND T3
-* I_T is the product of a coarse ratio set by t4 and t3 and a fine one set by t2 to t0. The code
-* switches sit in the gates, so every leg of a mirror has its drain on the same node and the
-* ratios carry no switch drop (drain switches left the coarse ratio 0.7 % short). The coarse
-* levels are 54, 79, 116 and 189 half units, so each segment's ratio grows with current, where
-* the gain moves less per dB of I_T. They sit 0.9 % a segment over that law, because the legs'
-* drain voltage falls as nref rises with the level. The last leg runs only with both bits set.
-xpseg nref ip_dac vcc vcc sg13_hv_pmos w=27u l=1u ng=54         ; 0.5 um fingers, always on when enabled
-xpseg3 nref g3 vcc vcc sg13_hv_pmos w=12.5u l=1u ng=25
-xpseg4 nref g4 vcc vcc sg13_hv_pmos w=31u l=1u ng=62
-xpseg43 nref g43 vcc vcc sg13_hv_pmos w=24u l=1u ng=48          ; 189 - 116 - 79 + 54
-xpon3 g3 t3_l ip_dac vcc sg13_hv_pmos w=2u l=0.5u
-xpoff3 g3 t3_h vcc vcc sg13_hv_pmos w=1u l=0.5u
-xpon4 g4 t4_l ip_dac vcc sg13_hv_pmos w=2u l=0.5u
-xpoff4 g4 t4_h vcc vcc sg13_hv_pmos w=1u l=0.5u
-xpon43a m43 t4_l ip_dac vcc sg13_hv_pmos w=2u l=0.5u
-xpon43b g43 t3_l m43 vcc sg13_hv_pmos w=2u l=0.5u
-xpoff43a g43 t4_h vcc vcc sg13_hv_pmos w=1u l=0.5u
-xpoff43b g43 t3_h vcc vcc sg13_hv_pmos w=1u l=0.5u
-
-* FINE MIRROR, T2 TO T0
-* Against the reference's 24 units, sum takes 20 + fine code units in the top segment. The
-* offset legs add 4 units with t3 low and 7 with t4 low, so the lower segments, where the gain
-* moves more per dB of I_T, take finer steps (31, 27 and 24 + fine code units).
-xnref nref nref gnd gnd sg13_hv_nmos w=24u l=2u ng=24           ; 24 fingers of 1 um, 1.4 to 4.9 uA each
-xnfix sum nref gnd gnd sg13_hv_nmos w=20u l=2u ng=20            ; offset, runs whenever enabled
-xnfix3 sum gf3 gnd gnd sg13_hv_nmos w=4u l=2u ng=4
-xnfix4 sum gf4 gnd gnd sg13_hv_nmos w=7u l=2u ng=7
-xnb2 sum gb2 gnd gnd sg13_hv_nmos w=4u l=2u ng=4
-xnb1 sum gb1 gnd gnd sg13_hv_nmos w=2u l=2u ng=2
-xnb0 sum gb0 gnd gnd sg13_hv_nmos w=1u l=2u ng=1
-xnon3 gf3 t3_l nref gnd sg13_hv_nmos w=1u l=0.5u
-xnoff3 gf3 t3_h gnd gnd sg13_hv_nmos w=1u l=0.5u
-xnon4 gf4 t4_l nref gnd sg13_hv_nmos w=1u l=0.5u
-xnoff4 gf4 t4_h gnd gnd sg13_hv_nmos w=1u l=0.5u
-xnon2 gb2 t2_h nref gnd sg13_hv_nmos w=1u l=0.5u
-xnoff2 gb2 t2_l gnd gnd sg13_hv_nmos w=1u l=0.5u
-xnon1 gb1 t1_h nref gnd sg13_hv_nmos w=1u l=0.5u
-xnoff1 gb1 t1_l gnd gnd sg13_hv_nmos w=1u l=0.5u
-xnon0 gb0 t0_h nref gnd sg13_hv_nmos w=1u l=0.5u
-xnoff0 gb0 t0_l gnd gnd sg13_hv_nmos w=1u l=0.5u
+* CODE SWITCHES
+xsfix sum en_h bfix gnd sg13_hv_nmos w=4u l=0.5u                ; offset branch runs whenever enabled
+xsb4 sum t4_h b4 gnd sg13_hv_nmos w=2u l=0.5u
+xsb3 sum t3_h b3 gnd sg13_hv_nmos w=2u l=0.5u
+xsb2 sum t2_h b2 gnd sg13_hv_nmos w=2u l=0.5u
+xsb1 sum t1_h b1 gnd sg13_hv_nmos w=2u l=0.5u
+xsb0 sum t0_h b0 gnd sg13_hv_nmos w=2u l=0.5u
 
 * OUTPUT MIRROR
-* Every output copies the summing diode 1:1, about 91 uA at code 16.
+* Unit is 50 uA and every output takes two units. The summing diode runs at 100 uA.
 xpsum1 sum sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpsum2 sum sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4
 xpra1 ir_a sum vcc vcc sg13_hv_pmos w=28u l=0.7u ng=4

@@ -27,7 +27,7 @@ import sys
 PARKED_CELLS = ("detector", "comparator")
 PARKED_MAX_NX = 3
 KIT_HBT = "npn13g2"
-SWEEPS = ("v-sweep", "i-sweep", "temp-sweep", "res-sweep", "time")
+SWEEPS = ("v-sweep", "i-sweep", "temp-sweep", "res-sweep")
 
 
 class NodesetError(Exception):
