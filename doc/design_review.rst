@@ -442,10 +442,11 @@ table names the run that covers it.
      - With I_T scaled by (20 + code)/36 the steps reach 0.32 dB at codes 4 to 10, where fast
        parts land.
      - high
-     - A DAC of coarse and fine mirror ratios in product, tapered so that the steps stay near
-       0.2 dB, with S21 at code 16 centred near 10.0 dB at tt.
-     - trim_step, reach_low and reach_high rows in the CI run (six process and supply
-       conditions at 27 C).
+     - Open. A DAC of coarse and fine mirror ratios in product, tapered, gave steps of 0.225 to
+       0.231 dB and reach of 1.09 dB or more at every process and supply (extracted), but a cold
+       operating point of the stab bench at tt and code 0 was lost with it, so it is not in the
+       cells.
+     - Open: listed in ``signoff/pending`` (trim_budget).
    * - 29
      - The comparator's offset was about 1.3 mV sigma against 0.6 mV.
      - medium
@@ -456,6 +457,7 @@ table names the run that covers it.
      - The trim budget reached about 1.2 dB at ff, 2.625 V, with a stale 0.83 dB row in the plan.
      - high
      - Each term measured at every process and supply at 27 C, the threshold's supply
-       dependence removed from the detector bias, and the DAC and the comparator above.
-     - the trim budget table in the design notes (0.44 dB at most); trim_model and trim_tt,
-       which wait for the model and trim_sar.
+       dependence removed from the detector bias, and the comparator above. With the DAC of case
+       28 the budget closed at 0.44 dB; with the DAC in the cells it is open.
+     - Open: the trim budget table in the design notes; trim_model and trim_tt, which wait for
+       the model and trim_sar; listed in ``signoff/pending`` (trim_budget).

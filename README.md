@@ -104,9 +104,8 @@ bench at typical of the same CI run, extracted core.
   I_T reaches the main reference through a copy of the fold that forms the canceller's remainder,
   so both tail lines pass the same stages and settle together at enable. Capacitors from a local
   edge start each line near its threshold.
-- **Bias and trim.** A PTAT core with start-up feeds the trim DAC, which scales I_T by the
-  product of a coarse ratio (t4, t3) and a fine one (t2 to t0), tapered so that each code moves
-  the gain by about 0.16 to 0.23 dB, and regulated lines for the cascode (2 V_BE + 0.25 V), the CE bases
+- **Bias and trim.** A PTAT core with start-up feeds the trim DAC, which scales I_T by
+  (20 + code)/36, and regulated lines for the cascode (2 V_BE + 0.25 V), the CE bases
   (V_BE + 0.45 V) and the balun bases (V_BE + 0.65 V). Every regulator and the converter's
   reference loop has its phase margin measured by double injection.
 - **Power-down.** One rppd string parks v_cas, v_ce and v_bal at 0.75, 0.40 and 0.50 of vcc, with
@@ -123,10 +122,13 @@ bench at typical of the same CI run, extracted core.
   falls with temperature and a PTAT offset moved the trip point by -2.3 to +1.5 dB over
   -40 to 85 C.
 
-S21 at code 16 sits near the 10.0 dB trim target at typical (about 10.1 dB, extracted, 27 C).
-Codes 0 and 31 bracket the target at every process and supply with at least 1 dB to spare
-(reach rows), and the search brings each part down to the detector threshold. The trim error
-budget (design notes, Trim accuracy) closes at 0.44 dB or less at every process and supply.
+S21 at code 16 sits about 0.8 dB over the 10.0 dB trim target at typical (extracted), because at
+27 C the slow process at 2.375 V gains little above code 16 and needs the headroom. Codes 0 and
+31 bracket the target at every process and supply (reach rows), and the search brings each part
+down to the detector threshold. The DAC's steps reach 0.28 to 0.32 dB at the low codes where fast
+parts land. A DAC with steps under 0.25 dB everywhere was built and measured (design notes, Trim
+accuracy), but with it a cold operating point of the stab bench was lost, so it is not in the
+cells yet.
 
 The trim logic (trim_sar) and the real-number model are not built yet, so the trim code is a
 static input here. When trim_sar comes, its load input will be synchronous, so the host must give

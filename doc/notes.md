@@ -727,6 +727,13 @@ Sparse 1.3.
 
 ### Trim DAC
 
+The cells keep the (20 + code)/36 DAC. The design below met its steps and reach on the extracted
+core, but in the CI run that held it the stab bench's cold operating point at tt, V_CTRL = 0.3 V
+and code 0 (and at the knee, code 0) was lost: dynamic gmin, true gmin and source stepping
+failed and the transient operating point stopped on a time step too small, with and without the
+parked HBTs flagged off. So it was taken out again, and a cold solve at code 0 that converges is
+what it still needs.
+
 - With I_T scaled by (20 + code)/36 the gain steps grew toward code 0, to 0.28 to 0.32 dB at the
   codes where fast parts landed (tt, schematic, before). I_T is now the product of a coarse
   ratio set by t4 and t3 and a fine one set by t2 to t0. The coarse levels are 54, 79, 116 and
@@ -742,8 +749,8 @@ Sparse 1.3.
 - The reach bench settles every code in one transient without a tone: the bits visit the codes
   in Gray order on 10 ns plateaus, one level shifter a step, and each AC point is seeded from the
   end of its plateau. It solves codes 0, 16 and 31 and then the codes whose S21 lies within
-  0.5 dB of 10.0 dB, and scripts/trim_steps.py prints the largest step among them
-  (step_max_db, row trim_step at most 0.25 dB). A DC sweep over the codes flipped a level
+  0.5 dB of 10.0 dB, and a short script printed the largest step among them (step_max_db,
+  held to at most 0.25 dB by a project row that went with that DAC). A DC sweep over the codes flipped a level
   shifter inside one point and sent Newton into gmin stepping at most codes, which is why the
   staircase is a transient. About 50 CPU-s a run, against about 7 s for the old two-point bench.
 
@@ -760,7 +767,8 @@ threshold were merged, signoff sim at each process and supply):
 
 ### Trim error budget
 
-Each term is taken at 27 C at every process and supply. The landing code and the largest step
+This budget was taken with the DAC above, which is not in the cells, so it does not hold for the
+committed design, whose steps reach 0.28 to 0.32 dB where fast parts land. Each term is taken at 27 C at every process and supply. The landing code and the largest step
 among the codes where a part of that process and supply can land come from the reach runs above.
 The sensor bench (signoff sim at each process and supply, extracted core, the merged cells)
 gives the compression at codes 0, 16 and 31, interpolated to the landing code, and the whole
@@ -779,7 +787,8 @@ keeps the largest code not over the trip.
 | fast, 2.375 V | 8 | 0.227 | 0.227 | 0.413 | +0.158 | 7.40 | 0.154 | 0.43 |
 | fast, 2.625 V | 6 | 0.168 | 0.225 | 0.421 | +0.177 | 7.41 | 0.154 | 0.44 |
 
-The budget closes at 0.44 dB or less, under the 0.9 dB asked before the model is built. Not in
+With that DAC the budget closes at 0.44 dB or less, under the 0.9 dB asked before the model is
+built. The comparator and threshold terms are those of the committed cells. Not in
 it: the detector pair's own mismatch and the replica's, which no bench here samples yet (the
 model's trim_model row takes its samples), and the S21 of a trimmed part measured by a real
 search, which comes with trim_sar.
