@@ -333,7 +333,7 @@ Review of the second release's landing, and of the plan changes that close it
 These cases came from the review of the landed second release and from the review of the plan
 changes that followed it (the cases 27 to 30 of the same reviews concern the trim and are
 entered with the trim work). Each was fixed in the circuit or the benches, and the table names
-the run that covers it. "CI run" is the clean-clone ``.ci/run`` of CIREV.
+the run that covers it. "CI run" is the clean-clone ``.ci/run`` of dfbdf2b (148.4 CPU-minutes, SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +372,7 @@ the run that covers it. "CI run" is the clean-clone ``.ci/run`` of CIREV.
      - high
      - A floor current I_F keeps the canceller reference at N·max(I_R - I_E, I_F), and a
        follower from a replica of xpf holds xqb out of saturation.
-     - loop_stability_fast_cold row in the CI run (STABFC); vctrl_sweep_fast_cold row (no
+     - loop_stability_fast_cold row in the CI run (60.8 deg); vctrl_sweep_fast_cold row (no
        point lost from 0 V to vcc at fast, 2.375 V, -40 C); doc/vctrl_step.png (35.4 ns down,
        39.0 ns up at tt).
    * - 26
@@ -381,7 +381,7 @@ the run that covers it. "CI run" is the clean-clone ``.ci/run`` of CIREV.
      - medium
      - The same slip now fails the project row gcr_nominal, the gcr bench at tt without
        samples (two AC points).
-     - faults check of the CI run (FAULTCOST).
+     - faults check of the CI run (the fault run took 0.3 CPU-minutes against about 40 before).
    * - 31
      - The nodeset rule shortens only repeated solves, and every run still starts cold.
      - high
@@ -390,7 +390,8 @@ the run that covers it. "CI run" is the clean-clone ``.ci/run`` of CIREV.
        1306 to 1635). Fewer extracted devices cut the cost of every iteration. The fault runs
        on two operating points. The README's CI table gives every bench's runs, cold and seeded
        operating points, time points and CPU-minutes, summing to the run's total.
-     - CI run: CICOST.
+     - CI run: the gcr bench's 182 operating points are still cold; the README's cost table. The plan's 115 CPU-minutes are missed (148.4), listed in
+       ``signoff/pending``.
    * - 32
      - A condition defined without en, cal and the tone would let the wake bench seed its
        en-edge run from the en-high point and read about 12 ns.

@@ -20,51 +20,80 @@ v_ctrl -> gain_ctrl -> I_M, I_C tails         en, cal, trim[4:0], cmp_clk -> lev
 
 ## Results
 
-The figures below come from the `.ci/run` of 24 December 2026 on a clean clone of commit 2d70da1,
-with main_amp and canceller extracted from their layouts and every other block on the
-schematic, at trim code 16 with cal low. The tt column is 2.5 V and 27 C, and the worst of the
-three CI corners is given beside it with its margin to the limit. Open rows are listed in
-`signoff/pending` with their reasons.
+The figures below come from the `.ci/run` of 24 December 2026 on a clean clone of commit dfbdf2b
+(empty HOME, 8 cores), with main_amp and canceller extracted from
+their layouts and every other block on the schematic, at trim code 16 with cal low. The tt
+column is 2.5 V and 27 C, and the worst of the three CI corners (or of the row's own conditions)
+is given beside it with its margin to the limit. Open rows are listed in `signoff/pending` with
+their reasons.
 
 | Figure | Bench | tt | Worst corner | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
-| Maximum-gain S21 at 5.2 GHz (extracted) | ac | 10.80 dB | 9.37 dB (slow) | at least 6 dB | 3.37 dB | met |
-| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 23.97 dB (least sample) | 23.42 dB (fast) | at least 20 dB | 3.42 dB | met |
-| Control slope over the central 18 dB | ac | 58.9 mV/dB | 65.6 mV/dB (fast), 52.1 mV/dB (slow) | 45 to 85 mV/dB | 7.1 mV/dB | met |
-| dB-linearity error | ac | 0.039 dB | 0.132 dB (slow) | at most 1.5 dB | 1.37 dB | met |
-| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 15.08 dB | 11.08 dB (slow) | at least 10 dB | 1.08 dB | met |
-| Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db | | -1.71 dBm | at least -4 dBm | 2.29 dB | met |
-| Wake-up to within 0.5 dB (extracted) | wake | 73.7 ns | 85.4 ns (slow) | at most 100 ns | 14.6 ns | met |
-| Largest overshoot after en (project stretch row) | wake | 8.11 dB | 12.13 dB (slow) | at most 1 dB | | missed |
-| Supply power at maximum gain | supply | 67.5 mW | | at most 80 mW | 12.5 mW | met |
-| Power-down current at 85 C | supply | 2.15 uA | 2.72 uA (fast) | at most 5 uA | 2.28 uA | met |
-| Largest HBT collector-emitter voltage | stress | 1.316 V | 1.437 V (slow) | at most 1.5 V | 63 mV | met |
-| Whole circuit, power-down to gain | system | 10.29 dB | 8.71 dB (slow) | at least 6 dB | 2.71 dB | met |
-| Least mu, 0.1 to 20 GHz | stab | 1.18 | 1.161 (slow) | at least 1 | 0.161 | met |
-| Least loop phase margin, every loop, codes 0, 16, 31 | stab | 60.6 deg | 57.4 deg (slow) | at least 45 deg | 12.4 deg | met |
-| Least loop phase margin at fast and -40 C (project row) | stab | | no value in this run | at least 45 deg | | error, pending: a deck passed its 20-minute guard; 60.8 deg in the CI run of 629314d |
+| Maximum-gain S21 at 5.2 GHz (extracted) | ac | 10.77 dB | 9.33 dB (slow) | at least 6 dB | 3.33 dB | met |
+| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 24.56 dB | 23.44 dB (fast) | at least 20 dB | 3.44 dB | met |
+| Gain-control range at typical without mismatch (project row, fault target) | gcr | 28.33 dB | 28.33 dB (tt) | at least 20 dB | 8.33 dB | met |
+| Control slope over the central 18 dB | ac | 58.9 mV/dB | 52.1 mV/dB (slow) | 45 to 85 mV/dB | 7.1 mV/dB | met |
+| dB-linearity error | ac | 0.039 dB | 0.133 dB (slow) | at most 1.5 dB | 1.367 dB | met |
+| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 14.60 dB | 10.71 dB (slow) | at least 10 dB | 0.71 dB | met |
+| Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db |  | -1.84 dBm (slow temp=85) | at least -4 dBm | 2.16 dBm | met |
+| Wake-up to within 0.5 dB (extracted) | wake | 69.0 ns | 81.3 ns (slow) | at most 100 ns | 18.7 ns | met |
+| Largest overshoot after en (project stretch row) | wake | 8.96 dB | 12.49 dB (slow) | at most 1 dB |  | missed |
+| Supply power at maximum gain | supply | 67.5 mW | 67.5 mW (tt) | at most 80 mW | 12.5 mW | met |
+| Power-down current at 85 C | supply | 2.15 uA | 2.72 uA (fast temp=85) | at most 5 uA | 2.28 uA | met |
+| Largest HBT collector-emitter voltage | stress | 1.319 V | 1.435 V (slow) | at most 1.5 V | 0.065 V | met |
+| Whole circuit, power-down to gain | system | 10.23 dB | 8.64 dB (slow) | at least 6 dB | 2.64 dB | met |
+| Least mu, 0.1 to 20 GHz | stab | 1.181 | 1.161 (slow) | at least 1 | 0.161 | met |
+| Least loop phase margin, every loop, codes 0, 16, 31 | stab | 65.1 deg | 60.4 deg (fast) | at least 45 deg | 15.4 deg | met |
+| Least loop phase margin at fast and -40 C (project row) | stab |  | 60.8 deg (fast temp=-40) | at least 45 deg | 15.8 deg | met |
+| V_CTRL sweep 0 V to vcc, points lost, fast, 2.375 V, -40 C (project row) | vsweep |  | 0 (fast temp=-40 vdd=2.375) | 0 | 0 | met |
 | Bias start-up after a 1 us ramp | startup | 0 ns | 50 ns (slow) | at most 1000 ns | 950 ns | met |
-| Reach of code 0 under the trim target, 27 C (project row) | reach | 2.58 dB (2.625 V) | 1.08 dB (fast, 2.625 V) | at least 0.5 dB | 0.58 dB | met |
-| Reach of code 31 over the trim target, 27 C (project row) | reach | 2.38 dB (2.375 V) | 0.74 dB (slow, 2.375 V) | at least 0.5 dB | 0.24 dB | met |
-| cmp_out 0.5 dB under the target (project row) | sensor | 0.00 V | 0.00 V | -0.05 to 0.1 V | | met at every corner |
-| cmp_out 0.5 dB over the target (project row) | sensor | 1.20 V | 1.08 V (slow) | at least 0.9 V | 0.18 V | met at every corner |
+| Reach of code 0 under the trim target, 27 C (project row) | reach | 2.94 dB | 1.09 dB (fast temp=27 vdd=2.625) | at least 0.5 dB | 0.59 dB | met |
+| Reach of code 31 over the trim target, 27 C (project row) | reach | 2.32 dB | 0.68 dB (slow temp=27 vdd=2.375) | at least 0.5 dB | 0.18 dB | met |
+| cmp_out for a 9.5 dB part at the tone (project row) | sensor | 0.00 V | 0.00 V (slow) | -0.05 to 0.1 V | 0.05 V | met |
+| cmp_out for a 10.5 dB part at the tone (project row) | sensor | 1.20 V | 1.08 V (slow) | at least 0.9 V | 0.18 V | met |
+| Sensor level error, lower tone (project row) | sensor | 0.005 dB | 0.005 dB (tt) | at most 0.1 dB | 0.095 dB | met |
+| Sensor level error, upper tone (project row) | sensor | 0.002 dB | 0.017 dB (slow) | at most 0.1 dB | 0.083 dB | met |
+| Comparator offset sigma, 30 samples a corner (project row) | comparator_offset | 0.339 mV | 0.380 mV (fast) | at most 0.6 mV | 0.220 mV | met |
 | Input return loss (stretch, extracted) | ac | -28.2 dB | -22.3 dB (slow) | at most -10 dB | 12.3 dB | met |
-| Noise figure (stretch, estimated from .noise) | noise | 13.5 dB | 13.9 dB (fast) | at most 8 dB | | missed |
+| Noise figure (stretch, estimated from .noise) | noise | 13.5 dB | 13.9 dB (fast) | at most 8 dB |  | missed |
 
 The drawn blocks pass their own configurations (signoff/main_amp.toml and
 signoff/canceller.toml): zero DRC errors, LVS matched, and each block's own row at the three
 corners. The planted layout fault (canceller collector wires swapped) is caught by LVS, and the
-planted top-level fault (canceller inputs in the same phase) is caught by the gcr row.
+planted top-level fault (canceller inputs in the same phase) is caught by the gcr_nominal row.
 
-The CI run's verdict for semper_drive was SIGNOFF FAIL, because one row failed that was not yet
-in `signoff/pending`: the stab deck at fast and -40 C, V_CTRL = 2.1 V, passed the bench's
-20-minute guard while `make crossings` ran beside the CI run. That row is now listed, with the
-nine rows of the trim release, so the same failures should give SIGNOFF OPEN; no finished CI run
-has shown that yet. The whole `make test`
-took 4503 s of wall time and 408.6 CPU-minutes on 8 cores, far over the 115 CPU-minutes that the
-plan allows at this release, because every operating point of the macro costs about 2000
-Newton iterations and the 5.2 GHz transients take 10 ps steps on the extracted core. On a
-2-core machine it would not fit in CI's 120 minutes. Nothing here is signed off.
+The verdict for semper_drive was SIGNOFF OPEN: every row that failed is one of the nine rows of
+the trim release (model, trim logic and flow), which are listed in `signoff/pending`. Nothing
+here is signed off. `make test` took 1223 s of wall time and 148.4 CPU-minutes on 8 cores. That
+is over the 115 CPU-minutes of the plan (ci_budget in `signoff/pending`), but it would fit CI's
+120 minutes on 2 cores. The same commit's circuits gave the same Newton iteration counts in an
+earlier run that took 134.9 CPU-minutes, so the CPU time of one iteration varies by about 10 %
+from run to run on this machine. The cost of each bench, from `scripts/ci_cost.py` (an analysis
+is cold when its operating point needed gmin stepping; the others were seeded by a nodeset or
+continued from the point before):
+
+| Configuration | Bench | Runs | Analyses | Cold operating points | Seeded or continued | Newton iterations | Time points | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|
+| canceller | block | 3 | 3 | 2 | 1 | 304 | 0 | 0.0 |
+| main_amp | block | 3 | 3 | 3 | 0 | 492 | 0 | 0.0 |
+| semper_drive | ac | 3 | 114 | 7 | 107 | 11346 | 0 | 5.5 |
+| semper_drive | comparator_offset | 90 | 1260 | 90 | 1170 | 1012351 | 282317 | 7.5 |
+| semper_drive | gcr | 91 | 182 | 182 | 0 | 242332 | 0 | 20.9 |
+| semper_drive | noise | 3 | 3 | 3 | 0 | 3800 | 0 | 0.3 |
+| semper_drive | p1db | 1 | 16 | 1 | 15 | 21969 | 4950 | 2.4 |
+| semper_drive | reach | 6 | 12 | 12 | 0 | 14445 | 0 | 1.2 |
+| semper_drive | sensor | 3 | 36 | 11 | 25 | 180698 | 39360 | 16.6 |
+| semper_drive | stab | 4 | 360 | 52 | 308 | 75434 | 0 | 17.1 |
+| semper_drive | startup | 3 | 3 | 3 | 0 | 28736 | 8530 | 2.8 |
+| semper_drive | stress | 3 | 9 | 7 | 2 | 183385 | 44643 | 18.1 |
+| semper_drive | supply | 4 | 12 | 12 | 0 | 29060 | 7728 | 3.0 |
+| semper_drive | system | 3 | 3 | 3 | 0 | 128327 | 33846 | 12.4 |
+| semper_drive | vsweep | 1 | 1 | 3 | 0 | 3806 | 0 | 0.4 |
+| semper_drive | wake | 3 | 18 | 18 | 0 | 399338 | 102501 | 37.3 |
+| semper_drive/faults/canceller_same_phase/run | gcr | 1 | 2 | 2 | 0 | 2582 | 0 | 0.3 |
+| | every bench | | | | | | | 145.8 |
+| | layout, drawn-block checks, unit tests and signoff | | | | | | | 2.6 |
+| | whole run | | | | | | | 148.4 |
 
 The crossings of the plan are run by `make crossings` (scripts/crossings.py, outside CI) into
 the generated table doc/crossings.md.
@@ -77,6 +106,12 @@ drawn by `scripts/plot_wake.py` (what `make plot-wake` runs on a local wake run)
 bench at typical of the same CI run, extracted core.
 
 ![Wake-up envelope at typical](doc/wake_envelope.png)
+
+The gain after V_CTRL steps from 2.1 V to 0.3 V and back at typical (extracted core) is drawn by
+`make plot-step` (benches/vctrl_step.sp, a run outside CI, and `scripts/plot_step.py`). It
+settles within 0.5 dB 35.4 ns after the step down and 39.0 ns after the step up.
+
+![Gain after V_CTRL steps](doc/vctrl_step.png)
 
 ![main_amp layout](doc/main_amp_layout.png)
 

@@ -792,3 +792,47 @@ built. The comparator and threshold terms are those of the committed cells. Not 
 it: the detector pair's own mismatch and the replica's, which no bench here samples yet (the
 model's trim_model row takes its samples), and the S21 of a trimmed part measured by a real
 search, which comes with trim_sar.
+
+## Second release, closing: CI runs and the figures that moved
+
+- Five clean-clone CI runs were made while closing the release. The first (KLU, seeded points,
+  fewer tail fingers) took 103.5 CPU-minutes but lost cold operating points at slow and in 15
+  gcr samples. The second (Sparse 1.3, stress settled case at 10 ps, with other simulations on
+  the machine) took 140.0 and gave SIGNOFF OPEN. The third (stress back at 50 ps, floor kick,
+  comparator and threshold changes) took 134.9 and failed only the vsweep row, whose deck still
+  parked comparator HBTs that are no longer there. The fourth held the product-law trim DAC and
+  lost the stab bench's cold operating point at tt and code 0 (171.6 CPU-minutes). The fifth, of
+  dfbdf2b, gave SIGNOFF OPEN in 148.4 CPU-minutes and 1223 s, with the same Newton iteration
+  count in every bench as the third, so the CPU time of an iteration moves by about 10 % from
+  run to run. The plan's 115 CPU-minutes are missed. Wake (37 CPU-minutes, 10 ps steps over
+  105 ns at three V_CTRL and three corners), gcr (21, 182 cold operating points), stress (18),
+  stab (17) and sensor (17) are the largest items.
+- Figures of the fifth run that moved from the run of d2111b8 (README of that commit) by more than
+  0.05 dB, 1 ns, 1 degree or 5 mV:
+  - ac.cm_margin_db fell from 15.08 to 14.60 dB at tt and from 11.08 to 10.71 dB at slow. The
+    drawn tail units with four fingers gave 10.71 dB at slow by themselves (signoff sim before
+    the floor was merged).
+  - The least gcr sample rose from 23.97 to 24.56 dB at tt and from 23.42 to 23.44 dB at fast
+    (and moved between 23.44 and 23.87 dB at fast between the CI runs of this release). The
+    extracted netlist and the comparator now hold other device lists, so each fixed seed draws
+    other mismatch values, and the least of 30 samples moves with the draw. The gcr_nominal
+    row, without mismatch, gives 28.33 dB at tt.
+  - op1db went from -1.71 to -1.84 dBm: -0.08 dB from the 10 ps step (2 ps gave -1.759 dBm on
+    the same cells) and the rest from the cells.
+  - wake_ns went from 73.7 to 69.0 ns at tt and from 85.4 to 81.3 ns at slow, and the overshoot
+    from 8.11 to 8.96 dB at tt and from 12.13 to 12.49 dB at slow. The floor with its kick
+    (section Wake-up with the floor) and the shorter run set these. doc/wake_envelope.png is from
+    this run.
+  - The least loop phase margin went from 60.6 to 65.1 degrees at tt and from 57.4 to 67.5
+    degrees at slow. The worst loop was the reference loop at 2.1 V and code 31, with xqb in
+    saturation. With the follower holding xqb out of saturation that loop has 87.4 degrees at
+    slow, and the least margin is now that of the reference loop at 0.3 V and code 31 (slow) or a
+    line regulator (tt, fast).
+  - system.gain_db went from 10.29 to 10.23 dB at tt and from 8.71 to 8.64 dB at slow. It is now
+    read 100 to 110 ns after en instead of 120 to 140 ns: at tt the same cells gave 10.21 dB in
+    the new window and 10.29 dB in the old one, since the output is still within the last
+    0.1 dB of its settling there.
+  - reach_high at slow and 2.375 V went from 0.74 to 0.68 dB, since the floor costs about
+    0.04 dB of maximum gain.
+  - The sensor rows now aim at the outputs of a 9.5 dB and a 10.5 dB part instead of 0.5 dB
+    either side of -8 dBm, so their figures are not comparable.
