@@ -606,8 +606,9 @@ Every figure below was measured on the extraction of main_amp and canceller with
   1306 to 1635 before, with the same solution.
 - The drawn tail units have four 28 um fingers instead of twelve of 9.33 um, so Magic extracts
   80 devices a tail instead of 240. Both drawn cells pass DRC and LVS (signoff run of
-  main_amp.toml and canceller.toml). The larger drain area lowered ac.cm_margin_db at slow from
-  11.08 to 10.71 dB (signoff sim, extracted core), still over its 10 dB row.
+  main_amp.toml and canceller.toml). With the floor below, ac.cm_margin_db at slow went from
+  11.08 to 10.71 dB (signoff sim, extracted core), still over its 10 dB row; the two changes
+  were not run apart.
 
 ### The converter above the knee
 
@@ -810,8 +811,8 @@ search, which comes with trim_sar.
 - Figures of the fifth run that moved from the run of d2111b8 (README of that commit) by more than
   0.05 dB, 1 ns, 1 degree or 5 mV:
   - ac.cm_margin_db fell from 15.08 to 14.60 dB at tt and from 11.08 to 10.71 dB at slow. The
-    drawn tail units with four fingers gave 10.71 dB at slow by themselves (signoff sim before
-    the floor was merged).
+    drawn tail units with four fingers and the floor together gave 10.71 dB at slow in a signoff
+    sim run; the two were not run apart.
   - The least gcr sample rose from 23.97 to 24.56 dB at tt and from 23.42 to 23.44 dB at fast
     (and moved between 23.44 and 23.87 dB at fast between the CI runs of this release). The
     extracted netlist and the comparator now hold other device lists, so each fixed seed draws
