@@ -108,8 +108,10 @@ bench at typical of the same CI run, extracted core.
 ![Wake-up envelope at typical](doc/wake_envelope.png)
 
 The gain after V_CTRL steps from 2.1 V to 0.3 V and back at typical (extracted core) is drawn by
-`make plot-step` (benches/vctrl_step.sp, a run outside CI, and `scripts/plot_step.py`). It
-settles within 0.5 dB 35.4 ns after the step down and 39.0 ns after the step up.
+`make plot-step` (benches/vctrl_step.sp, a run outside CI, and `scripts/plot_step.py`). The plot
+is from a run on the cells of 7b23fd6, before the floor kick and the sensor changes, and has not
+been made again since. It settled within 0.5 dB 35.4 ns after the step down and 39.0 ns after
+the step up.
 
 ![Gain after V_CTRL steps](doc/vctrl_step.png)
 

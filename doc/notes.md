@@ -626,7 +626,8 @@ Every figure below was measured on the extraction of main_amp and canceller with
 - The floor costs maximum gain: S21 at 2.1 V at the slow corner went from 9.37 to 9.33 dB.
 - After a V_CTRL step from 2.1 V to 0.3 V at tt the gain settles within 0.5 dB in 35.4 ns, and
   after the step back in 39.0 ns (doc/vctrl_step.png, made by `make plot-step` with
-  scripts/plot_step.py from benches/vctrl_step.sp, extracted core). Before the floor the step
+  scripts/plot_step.py from benches/vctrl_step.sp, extracted core, cells of 7b23fd6 before the
+  floor kick; not run again since). Before the floor the step
   down took 50 ns, since vb_c started to rise only 43 ns after the step. Now the output stays at
   the old gain for about 12 ns and then falls through 20 dB in about 20 ns.
 
@@ -837,3 +838,26 @@ search, which comes with trim_sar.
     0.04 dB of maximum gain.
   - The sensor rows now aim at the outputs of a 9.5 dB and a 10.5 dB part instead of 0.5 dB
     either side of -8 dBm, so their figures are not comparable.
+
+## Second release, closing: bench faults found on the way
+
+- The p1db deck first wrote its operating point as p1db_op.ic and its seeded copy as
+  p1db_seeded.sp, and the post script reads every p1db_* file as a sweep point, so it failed on
+  an unparsed row. The files are now op_p1db.ic and seeded_p1db.sp.
+- The vsweep and reach decks and stab.py each flag the parked HBTs off. vsweep and reach list
+  them by hand, and after the comparator lost its HBT input pair the vsweep deck failed in the
+  third CI run on devices that no longer exist. Both lists were cut to the comparator's Nx=2
+  cascodes. stab.py takes the list from scripts/nodeset.py, and the two hand-written lists
+  repeat what that function finds; they should take it from there too.
+- The stab bench's cold operating point at tt, V_CTRL = 0.3 V and code 0 was lost with the
+  product-law trim DAC (section Trim DAC), with and without the parked HBTs flagged off.
+
+## Waveforms looked at for these changes
+
+The wake envelope at tt (doc/wake_envelope.png) and at slow before and after the floor kick, the
+converter's line voltages during the wake at slow and 0.3 V with and without the floor, the gain
+after V_CTRL steps at tt (before the floor kick), cmp_out and the output in the sensor runs at tt
+and slow of the CI run of dfbdf2b, and one comparator offset sample at tt (decisions, latch
+outputs and the bisection of det - ref). The stress bench's VCE and supply-current waveforms were
+not plotted after the detector's coupling capacitors grew; its figures (vce_max 1.435 V at slow)
+were read from the CI run only.
