@@ -11,10 +11,16 @@ nodes inside a compiled device, named with #, are left to the device.
 
     python3 nodeset.py ic RUN_SP IC_FILE STAGE_SP [--off]
     python3 nodeset.py raw RUN_SP RAW_FILE STAGE_PREFIX [--off]
+    python3 nodeset.py state RUN_SP IC_FILE STAGE_SP [--off]
 
 The raw form writes STAGE_PREFIX_K for every point K of the sweep (no extension, because
 ngspice would read a dot after $K as part of the variable's name). --off adds a control block
 that starts the parked sensor HBTs off, for runs with cal low.
+
+The state form is for a transient that goes on from the last point of an earlier one (wrnodev
+after tran). It writes the same nodes as .ic lines, so the next transient's operating point is
+solved with every node held where the earlier run ended, and only the nodes inside compiled
+devices are solved afresh.
 """
 
 import os
@@ -191,9 +197,9 @@ def read_raw(path):
 
 # STAGE DECK
 
-def stage_text(run_lines, values, parked, steps=()):
-    """The run's circuit without its control block, with nodesets of every node, then a control
-    block that starts the parked HBTs off and runs steps."""
+def stage_text(run_lines, values, parked, steps=(), card=".nodeset"):
+    """The run's circuit without its control block, with nodesets (or, for a state, initial
+    conditions) of every node, then a control block that starts the parked HBTs off and runs steps."""
     circuit = []
     skipping = False
     for line in run_lines:
@@ -211,14 +217,14 @@ def stage_text(run_lines, values, parked, steps=()):
     if not nodes:
         raise NodesetError("no node in the solution")
     # KLU cannot add the matrix entries that a nodeset needs, so the seeded circuit goes back to Sparse
-    lines = circuit + [".option sparse"] + [f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items())]
+    lines = circuit + [".option sparse"] + [f"{card} v({node})={value:.9g}" for node, value in sorted(nodes.items())]
     if parked or steps:
         lines += [".control"] + [f"alter @{device}[off] = 1" for device in parked] + list(steps) + [".endc"]
     return "\n".join(lines + [".end", ""]), len(nodes)
 
 
 def main(argv):
-    if len(argv) not in (5, 6) or argv[1] not in ("ic", "raw") or (len(argv) == 6 and argv[5] != "--off"):
+    if len(argv) not in (5, 6) or argv[1] not in ("ic", "raw", "state") or (len(argv) == 6 and argv[5] != "--off"):
         print(__doc__.split("\n\n")[-2], file=sys.stderr)
         return 2
     form, run_sp, solution, target = argv[1:5]
@@ -230,10 +236,11 @@ def main(argv):
             parked = parked_hbts(cells, own_paths(cells, top))
         if len(argv) == 6 and not parked:
             raise NodesetError("--off found no parked HBT")
-        if form == "ic":
-            text, count = stage_text(run_lines, read_ic(solution), parked)
+        if form in ("ic", "state"):
+            card = ".nodeset" if form == "ic" else ".ic"
+            text, count = stage_text(run_lines, read_ic(solution), parked, card=card)
             open(target, "w").write(text)
-            print(f"nodeset: {count} nodes into {target}")
+            print(f"nodeset: {count} nodes as {card} into {target}")
         else:
             for index, values in enumerate(read_raw(solution)):
                 text, count = stage_text(run_lines, values, parked)

@@ -81,6 +81,23 @@ def test_stage_deck():
     assert body[-1] == ".end"
 
 
+def test_state_deck_holds_every_node():
+    lines = nodeset.logical_lines(NETLIST)
+    values = nodeset.read_ic(os.path.join(CASES, "nodeset_solution.ic"))
+    text, count = nodeset.stage_text(lines, values, [], card=".ic")
+    body = text.splitlines()
+    assert count == 7
+    assert ".ic v(xdut.x1.inner)=0.5" in body and ".ic v(out)=0.25" in body
+    assert not any(line.startswith(".nodeset") for line in body)
+
+
+def test_state_command(tmp_path):
+    target = tmp_path / "state.sp"
+    status = nodeset.main(["nodeset.py", "state", NETLIST, os.path.join(CASES, "nodeset_solution.ic"), str(target)])
+    assert status == 0
+    assert ".ic v(xdut.mid)=0.75" in target.read_text().splitlines()
+
+
 def test_command_writes_each_point(tmp_path):
     target = str(tmp_path / "point")
     assert nodeset.main(["nodeset.py", "raw", NETLIST, os.path.join(CASES, "nodeset_sweep_raw.txt"), target]) == 0
