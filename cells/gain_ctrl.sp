@@ -91,6 +91,11 @@ xpk clamp_g floor vcc vcc sg13_hv_pmos w=1u l=4u                ; I_F again, the
 xncd clamp_g clamp_g clamp_z gnd sg13_hv_nmos w=10u l=1u ng=2     ; weak inversion at I_F
 xppz gnd pair_e clamp_z vcc sg13_hv_pmos w=56u l=0.7u ng=8       ; replica of xpf, so clamp_z tracks its threshold
 xncl vcc clamp_g ir_b gnd sg13_hv_nmos w=40u l=1u ng=4            ; 0.14 mA at V_CTRL = 2.35 V, fast, 2.375 V, -40 C
+* clamp_g rests at gnd in power-down and settles 0.01 to 0.22 V under vcc, charged by I_F alone.
+* Below the knee xncl's gate capacitance carries part of that current into ir_b and on into rem,
+* which ran I_C 0.5 % high at 0.3 V for 190 ns at the slow corner. The capacitor cuts that share to
+* about a tenth, and clamp_g then takes about 2 us to arrive.
+xcclamp clamp_g gnd cap_cmim w=20u l=20u                       ; 0.6 pF against about 0.07 pF of gates
 
 * FULL-SCALE FOLD
 * I_T reaches the main tail through a copy of the remainder fold and a PMOS mirror like the

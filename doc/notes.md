@@ -861,3 +861,38 @@ and slow of the CI run of dfbdf2b, and one comparator offset sample at tt (decis
 outputs and the bisection of det - ref). The stress bench's VCE and supply-current waveforms were
 not plotted after the detector's coupling capacitors grew; its figures (vce_max 1.435 V at slow)
 were read from the CI run only.
+
+## Wake-up after a packet gap
+
+- The wake bench starts from the settled power-down state and ends 105 ns after en, so it never
+  saw a gain that leaves its band later. The wake_gap bench starts at the enabled operating point,
+  holds en low for 2 us and runs 255 ns past en at the slow corner, V_CTRL = 0.3 V, codes 23 and 16.
+  On the cells of 150174b it gave 171.3 and 195.4 ns (signoff sim at slow, extracted core). The
+  gain entered the band about 85 ns after en and then sagged up to 0.6 dB under it.
+- The gap runs without the tone at a 1 ns step, and the wake run goes on from its last point
+  (wrnodev, then every node as .ic). In a deck without the tone, with a replica unit on each tail
+  line, the restarted run matched one continuous transient within 0.001 dB from 80 ns after en
+  and within 0.15 dB in the first 50 ns.
+- The cause was not a slower canceller line. The same deck (slow, code 23, 0.5 us gap, 0.2 ns
+  step, 171 ns as with the tone) showed clamp_g, the gate of the saturation clamp's follower,
+  rising from gnd at about 15 mV/ns and arriving 180 to 200 ns after en, when the sag ended.
+  clamp_g settles 0.01 to 0.22 V under vcc at every corner and V_CTRL (operating points at tt
+  and fast, V_CTRL 0.3, 1.2 and 2.1 V, and slow at 0.3 V), and only xpk's I_F of about 1 uA
+  charges it. Below the knee xncl is off, but its gate capacitance carried about half of that
+  current into ir_b and through xpf into rem, so I_C ran about 0.5 % high. At 0.3 V, where
+  I_M - I_C is about 4 % of I_T, that is 0.5 dB. The offsets of rem, pc, vb_c and ir_b were this
+  current.
+- Tried in the same deck: xpk ten times wider loaded the floor node, which then settled late and
+  left I_C low for 200 ns (226 ns); xpk and xncd four times wider still let clamp_g slew until
+  140 ns and deepened the dip (129 ns). A MIM from kick_up to clamp_g of 20, 24 or 28 um gave
+  58.3 to 58.7 ns at slow, 45.7 ns at tt and 41.5 ns at fast, and the wake_gap bench at slow
+  58.7 and 62.9 ns with the 20 um one. But xncl then pulled ir_b up before pair_e had risen, and
+  the wake bench at slow and 2.1 V went from 81.3 to 86.9 ns (12 um: 78.0 ns against 76.4 ns in
+  the deck without the tone).
+- Kept: a 0.6 pF MIM from clamp_g to gnd, so that xncl's share of the charging current falls to
+  about a tenth and clamp_g takes about 1.8 us to arrive. The deck without the tone, run to 2.5 us
+  after en, shows the gain at most 0.053 dB under final from 200 ns until clamp_g arrives. At
+  2.1 V it gave the same 76.4 ns as before.
+- signoff sim at slow with it: wake_gap 58.7 ns at code 23 and 54.8 ns at code 16; wake 62.7,
+  53.5 and 81.3 ns at 0.3, 1.2 and 2.1 V. The wake_gap bench costs about 18 CPU-minutes at slow:
+  two 255 ns runs at 10 ps (about 7 minutes each), two 2 us gaps and two settled runs.
