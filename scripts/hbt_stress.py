@@ -96,21 +96,31 @@ def hbt_pins(subcircuits, top, instance, nodes):
 # case runs at 5e-4.
 CASES = {
     "ramp": (
-        dict(ramp=1, nologic=0, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u"),
+        dict(ramp=1, nologic=0, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u", v_start=2.1, code=16),
         "reltol=5e-4",
         "tran 0.1n 1.35u 0 0.5n\nmeas tran ivcc_end avg i(vvcc) from=0.9u to=1.0u",
     ),
     "settled": (
-        dict(ramp=0, nologic=0, tone=1, t_on="20n", t_off="160n", t_low="110n", t_tone="60n"),
+        dict(ramp=0, nologic=0, tone=1, t_on="20n", t_off="160n", t_low="110n", t_tone="60n", v_start=2.1, code=16),
         "",
         "tran 5p 220n 0 50p\nmeas tran ivcc_end avg i(vvcc) from=205n to=220n",
     ),
     "no_logic": (
-        dict(ramp=1, nologic=1, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u"),
+        dict(ramp=1, nologic=1, tone=0, t_on="1.2u", t_off="2u", t_low="2u", t_tone="2u", v_start=2.1, code=16),
         "",
         "tran 0.1n 1.5u 0 1n\nmeas tran ivcc_end avg i(vvcc) from=1.4u to=1.5u",
     ),
 }
+
+# At V_CTRL = 0.3 V the exponential pair's emitters sit lowest, and its reference loop overshoots
+# for about 0.2 ns as it closes after en, so that edge runs at 10 ps with the highest code and with
+# code 23, which stands in for the code that a 27 C trim leaves in a slow part at 2.375 V.
+for code in (31, 23):
+    CASES[f"enable_low_gain_{code}"] = (
+        dict(ramp=0, nologic=0, tone=0, t_on="2n", t_off="200n", t_low="1u", t_tone="1u", v_start=0.3, code=code),
+        "",
+        "tran 5p 72n 0 10p\nmeas tran ivcc_end avg i(vvcc) from=62n to=72n",
+    )
 
 
 def case_template(template, parameters, run, options=""):

@@ -75,8 +75,21 @@ def test_case_template_without_markers_fails():
 
 
 def test_every_case_sets_every_sequence_parameter():
-    names = {"ramp", "nologic", "tone", "t_on", "t_off", "t_low", "t_tone"}
+    names = {"ramp", "nologic", "tone", "t_on", "t_off", "t_low", "t_tone", "v_start", "code"}
     for parameters, options, run in hbt_stress.CASES.values():
         assert set(parameters) == names
         assert "klu" not in options.lower()
         assert run.startswith("tran ") and "ivcc_end" in run
+
+
+def test_template_trim_sources_decode_the_code_msb_first():
+    import math
+    import re
+
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "stress.sp")) as handle:
+        text = handle.read()
+    sources = dict(re.findall(r"(?m)^vtrim(\d) \S+ 0 dc \{vlogic\*(.+)\}$", text))
+    assert sorted(sources) == ["0", "1", "2", "3", "4"]
+    for code, bits in ((23, "10111"), (16, "10000"), (31, "11111"), (6, "00110")):
+        levels = "".join(str(int(eval(sources[str(bit)], {"floor": math.floor, "code": code}))) for bit in (4, 3, 2, 1, 0))
+        assert levels == bits
