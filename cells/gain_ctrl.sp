@@ -57,6 +57,10 @@ xccomp comp_z gnd cap_cmim w=20u l=20u                         ; dominant pole o
 xrcomp loop_a comp_z gnd rppd w=1u l=8u b=0                    ; zero near 130 MHz
 xmf vcc loop_b tail_g gnd sg13_hv_nmos w=100u l=0.5u ng=10         ; level shift, so loop_a clears the pair emitters
 xrl tail_g gnd gnd rppd w=0.5u l=24u b=0                       ; 12.5 kohm, 60 uA, keeps the tail gate pole above 1 GHz
+* Before the loop closes at en the pair carries almost no current, so pair_e rose about 0.2 V
+* over its level, and while xmt pulled it and the PMOS gates on it back down, loop_a slewed on and
+* xqa saw over 1.5 V of VCE at the slow corner. The bleed keeps pair_e within about 80 mV.
+xrpe pair_e gnd gnd rppd w=0.5u l=38u b=0                      ; about 20 kohm, 20 uA at 0.4 V
 xmt pair_e tail_g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4           ; short, keeps the tail gate pole well above the loop
 
 * REMAINDER FOLD

@@ -388,3 +388,9 @@ the run that covers it. "CI run" is the clean-clone ``.ci/run`` of dfbdf2b (148.
      - high
      - 0.6 pF on the clamp follower's gate, whose slow charging coupled into ir_b.
      - wake_after_gap row.
+   * - 32
+     - en rising at V_CTRL = 0.3 V, slow corner, codes 23 and 31: xqa reached 1.51 to 1.54 V
+       VCE as the reference loop closed.
+     - high
+     - 20 kohm bleed on pair_e, so the loop closes without overshoot.
+     - enable_low_gain stress cases.

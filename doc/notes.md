@@ -896,3 +896,30 @@ were read from the CI run only.
 - signoff sim at slow with it: wake_gap 58.7 ns at code 23 and 54.8 ns at code 16; wake 62.7,
   53.5 and 81.3 ns at 0.3, 1.2 and 2.1 V. The wake_gap bench costs about 18 CPU-minutes at slow:
   two 255 ns runs at 10 ps (about 7 minutes each), two 2 us gaps and two settled runs.
+
+## Collector-emitter stress at enable, low gain
+
+- The stress bench raised en only at V_CTRL = 2.1 V and code 16. Two cases now raise en from the
+  DC power-down state at V_CTRL = 0.3 V, where the exponential pair's emitters sit lowest, at
+  codes 31 and 23, with a 10 ps step. On the cells of ceba0d0 xqa reached 1.5379 V (code 31) and
+  1.5134 V (code 23) for about 0.2 ns, 39 ns after en (signoff sim at slow), against 1.5 V. It
+  rests at about 1.40 V.
+- In a deck of the same edge at code 31 (slow, 10 ps step): before the loop closes the pair
+  carries almost no current, so pair_e follows base_a less a small V_BE to about 0.60 V, 0.2 V
+  over its level. When tail_g passes the threshold, xmt has to pull pair_e and the PMOS cascode
+  and fold gates on it back down, and in the 1.5 ns that takes, loop_a slews on to 1.93 V, 0.13 V
+  over its level (0.17 V of it the slewing current through the zero resistor).
+- Tried in that deck: 1 kohm in series with xqa's collectors cut the resting VCE by 0.12 V but
+  the peak only to 1.503 V, since xqa carries little current at the peak. An NMOS cascode with
+  its gate at vcc (10/0.5 um) held the peak to 0.98 V, but in saturation it cut the reference
+  loop's phase margin at slow, 0.3 V and code 31 to 48.6 degrees (stab bench at slow).
+- Kept: 20 kohm from pair_e to gnd. The 20 uA holds pair_e within about 80 mV of its level
+  before the loop closes, and loop_a then approaches its level from below. 40 kohm gave
+  1.444 V. With the bleed, signoff sim of the stress bench gave 1.384 V (code 31) and 1.361 V
+  (code 23) at slow on the same edge, and 1.409 V for the whole bench at slow (the settled case,
+  xqa after V_CTRL falls to 0.3 V), 1.320 V at tt and 1.428 V at fast. The stab bench at slow gave
+  73.5 degrees for the reference loop at 0.3 V and code 31 (67.5 in the CI run of dfbdf2b) and
+  69.0 degrees for the least loop, and at fast 60.4 degrees, 60.8 at -40 C (60.4 and 60.8
+  before). The wake bench at slow went from 62.7, 53.5 and 81.3 ns to 67.5, 57.3 and
+  82.1 ns at 0.3, 1.2 and 2.1 V. vsweep at fast, -40 C and 2.375 V lost no point.
+- The enable cases cost about 2 CPU-minutes each at slow.
