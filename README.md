@@ -20,7 +20,7 @@ v_ctrl -> gain_ctrl -> I_M, I_C tails         en, cal, trim[4:0], cmp_clk -> lev
 
 ## Results
 
-The figures below come from the `.ci/run` of 24 December 2026 on a clean clone of commit dfbdf2b
+The figures below come from the `.ci/run` of 25 December 2026 on a clean clone of commit 78febab
 (empty HOME, 8 cores), with main_amp and canceller extracted from
 their layouts and every other block on the schematic, at trim code 16 with cal low. The tt
 column is 2.5 V and 27 C, and the worst of the three CI corners (or of the row's own conditions)
@@ -30,18 +30,19 @@ their reasons.
 | Figure | Bench | tt | Worst corner | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Maximum-gain S21 at 5.2 GHz (extracted) | ac | 10.77 dB | 9.33 dB (slow) | at least 6 dB | 3.33 dB | met |
-| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 24.56 dB | 23.44 dB (fast) | at least 20 dB | 3.44 dB | met |
-| Gain-control range at typical without mismatch (project row, fault target) | gcr | 28.33 dB | 28.33 dB (tt) | at least 20 dB | 8.33 dB | met |
+| Gain-control range, 30 mismatch samples a corner (extracted) | gcr | 23.72 dB | 23.10 dB (fast) | at least 20 dB | 3.10 dB | met |
+| Gain-control range at typical without mismatch (project row, fault target) | gcr | 28.32 dB | 28.32 dB (tt) | at least 20 dB | 8.32 dB | met |
 | Control slope over the central 18 dB | ac | 58.9 mV/dB | 52.1 mV/dB (slow) | 45 to 85 mV/dB | 7.1 mV/dB | met |
 | dB-linearity error | ac | 0.039 dB | 0.133 dB (slow) | at most 1.5 dB | 1.367 dB | met |
-| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 14.60 dB | 10.71 dB (slow) | at least 10 dB | 0.71 dB | met |
-| Output P1dB at maximum gain (slow, 2.375 V, 85 C) | p1db |  | -1.84 dBm (slow temp=85) | at least -4 dBm | 2.16 dBm | met |
-| Wake-up to within 0.5 dB (extracted) | wake | 69.0 ns | 81.3 ns (slow) | at most 100 ns | 18.7 ns | met |
-| Largest overshoot after en (project stretch row) | wake | 8.96 dB | 12.49 dB (slow) | at most 1 dB |  | missed |
+| Common-mode margin, least of 0.3, 1.2 and 2.1 V (project row) | ac | 14.61 dB | 10.72 dB (slow) | at least 10 dB | 0.72 dB | met |
+| Output P1dB at maximum gain (slow, 2.375 V, 85 C, extracted) | p1db |  | -1.84 dBm (slow temp=85) | at least -4 dBm | 2.16 dBm | met |
+| Wake-up to within 0.5 dB from a settled power-down (extracted) | wake | 68.8 ns | 82.1 ns (slow) | at most 100 ns | 17.9 ns | met |
+| Wake-up after an enabled period and a 2 us power-down, V_CTRL = 0.3 V, codes 16 and 23 (project row, extracted) | wake_gap |  | 65.8 ns (slow) | at most 100 ns | 34.2 ns | met |
+| Largest overshoot after en (project stretch row) | wake | not known | not known | at most 1 dB |  | not settled with the time step |
 | Supply power at maximum gain | supply | 67.5 mW | 67.5 mW (tt) | at most 80 mW | 12.5 mW | met |
 | Power-down current at 85 C | supply | 2.15 uA | 2.72 uA (fast temp=85) | at most 5 uA | 2.28 uA | met |
-| Largest HBT collector-emitter voltage | stress | 1.319 V | 1.435 V (slow) | at most 1.5 V | 0.065 V | met |
-| Whole circuit, power-down to gain | system | 10.23 dB | 8.64 dB (slow) | at least 6 dB | 2.64 dB | met |
+| Largest HBT collector-emitter voltage, enable edges at V_CTRL = 2.1 and 0.3 V included | stress | 1.320 V | 1.428 V (fast) | at most 1.5 V | 0.072 V | met |
+| Whole circuit, power-down to gain | system | 10.22 dB | 8.64 dB (slow) | at least 6 dB | 2.64 dB | met |
 | Least mu, 0.1 to 20 GHz | stab | 1.181 | 1.161 (slow) | at least 1 | 0.161 | met |
 | Least loop phase margin, every loop, codes 0, 16, 31 | stab | 65.1 deg | 60.4 deg (fast) | at least 45 deg | 15.4 deg | met |
 | Least loop phase margin at fast and -40 C (project row) | stab |  | 60.8 deg (fast temp=-40) | at least 45 deg | 15.8 deg | met |
@@ -64,36 +65,36 @@ planted top-level fault (canceller inputs in the same phase) is caught by the gc
 
 The verdict for semper_drive was SIGNOFF OPEN: every row that failed is one of the nine rows of
 the trim release (model, trim logic and flow), which are listed in `signoff/pending`. Nothing
-here is signed off. `make test` took 1223 s of wall time and 148.4 CPU-minutes on 8 cores. That
+here is signed off. `make test` took 2202 s of wall time and 177.7 CPU-minutes on 8 cores. That
 is over the 115 CPU-minutes of the plan (ci_budget in `signoff/pending`), but it would fit CI's
-120 minutes on 2 cores. The same commit's circuits gave the same Newton iteration counts in an
-earlier run that took 134.9 CPU-minutes, so the CPU time of one iteration varies by about 10 %
-from run to run on this machine. The cost of each bench, from `scripts/ci_cost.py` (an analysis
-is cold when its operating point needed gmin stepping; the others were seeded by a nodeset or
-continued from the point before):
+120 minutes on 2 cores. The wake_gap bench is one run of about 18 minutes, and it started last, so
+it set the wall time. The cost of each bench, from `scripts/ci_cost.py` (an analysis is cold when
+its operating point needed gmin stepping; the others were seeded by a nodeset or continued from
+the point before):
 
 | Configuration | Bench | Runs | Analyses | Cold operating points | Seeded or continued | Newton iterations | Time points | CPU-minutes |
 |---|---|---|---|---|---|---|---|---|
 | canceller | block | 3 | 3 | 2 | 1 | 304 | 0 | 0.0 |
 | main_amp | block | 3 | 3 | 3 | 0 | 492 | 0 | 0.0 |
-| semper_drive | ac | 3 | 114 | 7 | 107 | 11346 | 0 | 5.5 |
-| semper_drive | comparator_offset | 90 | 1260 | 90 | 1170 | 1012351 | 282317 | 7.5 |
-| semper_drive | gcr | 91 | 182 | 182 | 0 | 242332 | 0 | 20.9 |
-| semper_drive | noise | 3 | 3 | 3 | 0 | 3800 | 0 | 0.3 |
-| semper_drive | p1db | 1 | 16 | 1 | 15 | 21969 | 4950 | 2.4 |
-| semper_drive | reach | 6 | 12 | 12 | 0 | 14445 | 0 | 1.2 |
-| semper_drive | sensor | 3 | 36 | 11 | 25 | 180698 | 39360 | 16.6 |
-| semper_drive | stab | 4 | 360 | 52 | 308 | 75434 | 0 | 17.1 |
-| semper_drive | startup | 3 | 3 | 3 | 0 | 28736 | 8530 | 2.8 |
-| semper_drive | stress | 3 | 9 | 7 | 2 | 183385 | 44643 | 18.1 |
-| semper_drive | supply | 4 | 12 | 12 | 0 | 29060 | 7728 | 3.0 |
-| semper_drive | system | 3 | 3 | 3 | 0 | 128327 | 33846 | 12.4 |
-| semper_drive | vsweep | 1 | 1 | 3 | 0 | 3806 | 0 | 0.4 |
-| semper_drive | wake | 3 | 18 | 18 | 0 | 399338 | 102501 | 37.3 |
+| semper_drive | ac | 3 | 114 | 7 | 107 | 11347 | 0 | 6.5 |
+| semper_drive | comparator_offset | 90 | 1260 | 90 | 1170 | 1012351 | 282317 | 7.3 |
+| semper_drive | gcr | 91 | 182 | 182 | 0 | 243588 | 0 | 24.5 |
+| semper_drive | noise | 3 | 3 | 3 | 0 | 3801 | 0 | 0.4 |
+| semper_drive | p1db | 1 | 16 | 1 | 15 | 22189 | 4950 | 2.4 |
+| semper_drive | reach | 6 | 12 | 12 | 0 | 14245 | 0 | 1.3 |
+| semper_drive | sensor | 3 | 36 | 11 | 25 | 180753 | 39360 | 15.4 |
+| semper_drive | stab | 4 | 360 | 52 | 308 | 75639 | 0 | 15.7 |
+| semper_drive | startup | 3 | 3 | 3 | 0 | 28052 | 8528 | 2.8 |
+| semper_drive | stress | 3 | 15 | 15 | 0 | 310968 | 88009 | 29.8 |
+| semper_drive | supply | 4 | 12 | 12 | 0 | 29290 | 7728 | 2.4 |
+| semper_drive | system | 3 | 3 | 3 | 0 | 127768 | 33846 | 11.7 |
+| semper_drive | vsweep | 1 | 1 | 3 | 0 | 3808 | 0 | 0.4 |
+| semper_drive | wake | 3 | 18 | 18 | 0 | 396256 | 102501 | 35.8 |
+| semper_drive | wake_gap | 1 | 6 | 4 | 2 | 219353 | 60666 | 18.2 |
 | semper_drive/faults/canceller_same_phase/run | gcr | 1 | 2 | 2 | 0 | 2582 | 0 | 0.3 |
-| | every bench | | | | | | | 145.8 |
-| | layout, drawn-block checks, unit tests and signoff | | | | | | | 2.6 |
-| | whole run | | | | | | | 148.4 |
+| | every bench | | | | | | | 174.9 |
+| | layout, drawn-block checks, unit tests and signoff | | | | | | | 2.8 |
+| | whole run | | | | | | | 177.7 |
 
 The crossings of the plan are run by `make crossings` (scripts/crossings.py, outside CI) into
 the generated table doc/crossings.md.
@@ -103,7 +104,8 @@ the generated table doc/crossings.md.
 The gain plot is made by `make plot` (`scripts/plot_gain.py`, which needs matplotlib) from the ac
 bench's sweeps of a signoff run, and shows the CI run above. The wake envelope at each V_CTRL is
 drawn by `scripts/plot_wake.py` (what `make plot-wake` runs on a local wake run) from the wake
-bench at typical of the same CI run, extracted core.
+bench at typical of the same CI run, extracted core. Its peaks at 0.3 and 1.2 V change with the time
+step and are not known (see the overshoot row), while the time to settle within the band does not.
 
 ![Wake-up envelope at typical](doc/wake_envelope.png)
 
@@ -140,7 +142,9 @@ the step up.
 - **Tails and wake-up.** Both tails are 20 units of sg13_hv NMOS against a one-unit reference.
   I_T reaches the main reference through a copy of the fold that forms the canceller's remainder,
   so both tail lines pass the same stages and settle together at enable. Capacitors from a local
-  edge start each line near its threshold.
+  edge start each line near its threshold. The clamp follower's gate carries 0.6 pF to gnd, so that
+  its slow charge after en does not couple into the canceller line, and a 20 kohm bleed holds the
+  exponential pair's emitters near their level until the reference loop closes.
 - **Bias and trim.** A PTAT core with start-up feeds the trim DAC, which scales I_T by
   (20 + code)/36, and regulated lines for the cascode (2 V_BE + 0.25 V), the CE bases
   (V_BE + 0.45 V) and the balun bases (V_BE + 0.65 V). Every regulator and the converter's

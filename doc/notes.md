@@ -923,3 +923,40 @@ were read from the CI run only.
   before). The wake bench at slow went from 62.7, 53.5 and 81.3 ns to 67.5, 57.3 and
   82.1 ns at 0.3, 1.2 and 2.1 V. vsweep at fast, -40 C and 2.375 V lost no point.
 - The enable cases cost about 2 CPU-minutes each at slow.
+
+## CI run of 78febab and the documents
+
+- The clean-clone CI run of 78febab (empty HOME, 8 cores) gave SIGNOFF OPEN in 2202 s and
+  177.7 CPU-minutes, against 148.4 for dfbdf2b. The wake_gap bench added 18.2 and the stress
+  bench's two enable cases at V_CTRL = 0.3 V 11.7 (stress went from 18.1 to 29.8). wake_gap is
+  one 18-minute run, and it started last, so it set the wall time.
+- Figures that moved from the run of dfbdf2b by more than 0.05 dB, 1 ns, 1 degree or 5 mV:
+  - wake_ns 68.8 ns at tt (69.0), 82.1 ns at slow (81.3) and 54.6 ns at fast; at slow 67.5,
+    57.3 and 82.1 ns at 0.3, 1.2 and 2.1 V. wake_after_gap 65.8 ns at code 16 and 54.8 ns at
+    code 23 (slow).
+  - vce_max 1.320 V at tt, 1.409 V at slow (1.435, xqa), 1.428 V at fast, where the settled case's
+    xmain device now sets the worst. On the low-gain enable edge at slow, 1.384 V at code 31 and
+    1.361 V at code 23.
+  - The least gcr sample fell from 24.56 to 23.72 dB at tt and from 23.44 to 23.10 dB at fast,
+    while gcr_nominal stayed at 28.32 dB. The bleed and the clamp capacitor add devices to the
+    netlist, so each fixed seed draws other mismatch values (as in the earlier runs of this
+    release, where the fast figure moved between 23.44 and 23.87 dB).
+  - The least loop phase margin at slow went from 67.5 to 69.0 degrees (the reference loop at
+    0.3 V and code 31 now has 73.5).
+  - The wake overshoot read 16.8 dB at tt and 20.4 dB at slow at the 10 ps step. The overshoot
+    in the first 55 ns after en changes with the time step while the settling time does not, so
+    the README and signoff/pending now give it as not known, and the figures of dfbdf2b (8.96 and
+    12.49 dB) are withdrawn. The P1dB row in the README now says that its figure is from the
+    extracted core; the specification asks for it on the schematic, where the gain is higher and
+    compression comes later, so the extracted figure is the lower one.
+- doc/wake_envelope.png is redrawn from the wake bench at tt of this run.
+
+## Waveforms looked at for the packet-gap and enable-stress changes
+
+The wake_gap envelopes at slow (codes 16 and 23) on the cells before and after the clamp
+capacitor, with the kick variant beside them, and again from the CI run of 78febab; the wake
+envelopes at tt of that run; the replica tail currents and the converter's line voltages
+(clamp_g, rem, pc, vb_m, vb_c, ir_b, loop_a) in the decks without the tone at slow, tt and fast,
+and at slow over 2.5 us after en; xqa's VCE, loop_a, pair_e and tail_g on the low-gain enable
+edge at slow with and without the bleed. The supply current of the stress cases was read only as
+the printed end values (about 25 mA enabled at slow), not plotted.
