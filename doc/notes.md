@@ -947,8 +947,8 @@ were read from the CI run only.
     in the first 55 ns after en changes with the time step while the settling time does not, so
     the README and signoff/pending now give it as not known, and the figures of dfbdf2b (8.96 and
     12.49 dB) are withdrawn. The P1dB row in the README now says that its figure is from the
-    extracted core; the specification asks for it on the schematic, where the gain is higher and
-    compression comes later, so the extracted figure is the lower one.
+    extracted core. The specification asks for it on the schematic, and no schematic run of the
+    p1db bench was made here.
 - doc/wake_envelope.png is redrawn from the wake bench at tt of this run.
 
 ## Waveforms looked at for the packet-gap and enable-stress changes
