@@ -50,7 +50,9 @@ end
 * WAKE RUNS
 * Each starts where its gap ended, with the tone on and en rising at 2 ns as in the wake bench,
 * and runs 255 ns past en, because the canceller line once sagged out of the band 125 to 195 ns
-* after en. A sourced circuit starts from its netlist values, so the code is set again.
+* after en. The .ic lines continue the gap's own last point, not a seed from another state: at
+* the handover en is low, the code and V_CTRL are those of the gap, and the tone starts at zero
+* phase. A sourced circuit starts from its netlist values, so the code is set again.
 foreach code $codes
   source gap_stage_$code
   let code = $code

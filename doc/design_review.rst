@@ -383,12 +383,108 @@ the run that covers it. "CI run" is the clean-clone ``.ci/run`` of dfbdf2b (148.
        samples (two AC points).
      - faults check of the CI run (the fault run took 0.3 CPU-minutes against about 40 before).
    * - 31
+     - The nodeset rule shortens only repeated solves, and every run still starts cold.
+     - high
+     - The bias one-shot now differentiates en_h, so its node rests at gnd and no longer
+       changes state along the gmin path (a cold solve took 1117 to 1249 iterations against
+       1306 to 1635). Fewer extracted devices cut the cost of every iteration. The fault runs
+       on two operating points. The README's CI table gives every bench's runs, cold and seeded
+       operating points, time points and CPU-minutes, summing to the run's total.
+     - CI run: the gcr bench's 182 operating points are still cold; the README's cost table. The plan's 115 CPU-minutes are missed (148.4), listed in
+       ``signoff/pending``.
+   * - 32
+     - A condition defined without en, cal and the tone would let the wake bench seed its
+       en-edge run from the en-high point and read about 12 ns.
+     - high
+     - A condition is one state of every source. No power-down start is seeded: the wake,
+       stress, system, startup and supply runs start cold from their own power-down state. The
+       sensor and p1db seed only analyses of their own condition (the tone is zero at the
+       operating point whatever its amplitude).
+     - wake and stress benches in the CI run; the notes of each seeded bench.
+   * - 33
+     - A 20-unit tail merged into one device with m reads 4.5 times the length mismatch.
+     - medium
+     - No unit was merged. The tails, the mirrors that set N and I_R, the trim DAC and the
+       comparator stay separate instances, and only the drawn fingers changed.
+     - gcr row with its 30 samples a corner in the CI run.
+   * - 34
+     - e = min(1, ...) gives I_C = 0 at 2.1 V, and V_CTRL above 2.1 V had no bench.
+     - medium
+     - The floor clamps e at 1 - 2N·I_F/I_T (about -0.04 dB of maximum gain at the slow
+       corner), and the vsweep bench sweeps V_CTRL from 0 V to vcc.
+     - vctrl_sweep_fast_cold row and stab at fast and -40 C in the CI run.
+
+Trim accuracy
+-------------
+
+The cases 27 to 30 of the same reviews concern the trim. Each was fixed in the blocks, and the
+table names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - At the -18 dBm tone the pairs are 0.2 to 0.5 dB compressed, so a threshold set for -8 dBm
+       of output leaves the small-signal S21 that much over 10.0 dB.
+     - high
+     - The threshold is set for the output that a part with 10.0 dB of small-signal S21 gives at
+       the tone, compression included, about 0.1 dB over it. The sensor bench aims the tone at
+       the outputs of a 9.5 dB and a 10.5 dB part and prints the compression at codes 0, 16 and
+       31.
+     - sensor_below, sensor_above, sensor_level_low and sensor_level_high rows in the CI run;
+       the trim budget table in the design notes.
+   * - 28
+     - With I_T scaled by (20 + code)/36 the steps reach 0.32 dB at codes 4 to 10, where fast
+       parts land.
+     - high
+     - Open. A DAC of coarse and fine mirror ratios in product, tapered, gave steps of 0.225 to
+       0.231 dB and reach of 1.09 dB or more at every process and supply (extracted), but a cold
+       operating point of the stab bench at tt and code 0 was lost with it, so it is not in the
+       cells.
+     - Open: listed in ``signoff/pending`` (trim_budget).
+   * - 29
+     - The comparator's offset was about 1.3 mV sigma against 0.6 mV.
+     - medium
+     - A MOS input pair of eight 120 um by 1 um devices a side and a second gain stage ahead of
+       the latch.
+     - comparator_offset row, 30 samples at tt, slow and fast (sigma) in the CI run.
+   * - 30
+     - The trim budget reached about 1.2 dB at ff, 2.625 V, with a stale 0.83 dB row in the plan.
+     - high
+     - Each term measured at every process and supply at 27 C, the threshold's supply
+       dependence removed from the detector bias, and the comparator above. With the DAC of case
+       28 the budget closed at 0.44 dB; with the DAC in the cells it is open.
+     - Open: the trim budget table in the design notes; trim_model and trim_tt, which wait for
+       the model and trim_sar; listed in ``signoff/pending`` (trim_budget).
+
+Wake after a packet gap and enable stress
+-----------------------------------------
+
+Two faults found after the second release, each with its fix and the run that covers it (the
+clean-clone ``.ci/run`` of 78febab).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
      - After 2 us of power-down, slow corner, V_CTRL = 0.3 V, the gain left its band again until
        171 to 195 ns.
      - high
      - 0.6 pF on the clamp follower's gate, whose slow charging coupled into ir_b.
      - wake_after_gap row.
-   * - 32
+   * - 36
      - en rising at V_CTRL = 0.3 V, slow corner, codes 23 and 31: xqa reached 1.51 to 1.54 V
        VCE as the reference loop closed.
      - high

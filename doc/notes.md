@@ -946,7 +946,10 @@ were read from the CI run only.
   - The wake overshoot read 16.8 dB at tt and 20.4 dB at slow at the 10 ps step. The overshoot
     in the first 55 ns after en changes with the time step while the settling time does not, so
     the README and signoff/pending now give it as not known, and the figures of dfbdf2b (8.96 and
-    12.49 dB) are withdrawn. The P1dB row in the README now says that its figure is from the
+    12.49 dB) are withdrawn. The wake deck at tt, V_CTRL = 0.3 V and code 16 alone (signoff sim,
+    cells of 78febab) gave 16.8 dB and 57.5 ns at a 10 ps step and 13.0 dB and 55.6 ns at 3.85 ps.
+    At 1.92 ps it stopped with 'timestep too small' in xqa1, 8 ns after en, so no finer figure was
+    read. The P1dB row in the README now says that its figure is from the
     extracted core. The specification asks for it on the schematic, and no schematic run of the
     p1db bench was made here.
 - doc/wake_envelope.png is redrawn from the wake bench at tt of this run.
@@ -958,5 +961,7 @@ capacitor, with the kick variant beside them, and again from the CI run of 78feb
 envelopes at tt of that run; the replica tail currents and the converter's line voltages
 (clamp_g, rem, pc, vb_m, vb_c, ir_b, loop_a) in the decks without the tone at slow, tt and fast,
 and at slow over 2.5 us after en; xqa's VCE, loop_a, pair_e and tail_g on the low-gain enable
-edge at slow with and without the bleed. The supply current of the stress cases was read only as
-the printed end values (about 25 mA enabled at slow), not plotted.
+edge at slow with and without the bleed; the supply current, xqa's VCE, loop_a and pair_e of the
+stress bench's enable_low_gain_31 deck at slow from the CI run (about 6 mA at the kick, a smooth
+rise to 25 mA by 50 ns after en, VCE approaching 1.38 V from below); the wake envelopes at slow
+of the CI run.
