@@ -104,8 +104,9 @@ the generated table doc/crossings.md.
 The gain plot is made by `make plot` (`scripts/plot_gain.py`, which needs matplotlib) from the ac
 bench's sweeps of a signoff run, and shows the CI run above. The wake envelope at each V_CTRL is
 drawn by `scripts/plot_wake.py` (what `make plot-wake` runs on a local wake run) from the wake
-bench at typical of the same CI run, extracted core. Its peaks at 0.3 and 1.2 V change with the time
-step and are not known (see the overshoot row), while the time to settle within the band does not.
+bench at typical of the same CI run, extracted core. Its peak at 0.3 V changes with the time step (16.8 dB
+at 10 ps and 13.0 dB at 3.85 ps in the wake deck at tt and code 16, with 57.5 and 55.6 ns to
+settle), so the overshoot is not known (see the overshoot row).
 
 ![Wake-up envelope at typical](doc/wake_envelope.png)
 

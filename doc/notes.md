@@ -917,7 +917,7 @@ were read from the CI run only.
   before the loop closes, and loop_a then approaches its level from below. 40 kohm gave
   1.444 V. With the bleed, signoff sim of the stress bench gave 1.384 V (code 31) and 1.361 V
   (code 23) at slow on the same edge, and 1.409 V for the whole bench at slow (the settled case,
-  xqa after V_CTRL falls to 0.3 V), 1.320 V at tt and 1.428 V at fast. The stab bench at slow gave
+  at xqa), 1.320 V at tt and 1.428 V at fast. The stab bench at slow gave
   73.5 degrees for the reference loop at 0.3 V and code 31 (67.5 in the CI run of dfbdf2b) and
   69.0 degrees for the least loop, and at fast 60.4 degrees, 60.8 at -40 C (60.4 and 60.8
   before). The wake bench at slow went from 62.7, 53.5 and 81.3 ns to 67.5, 57.3 and
@@ -934,13 +934,14 @@ were read from the CI run only.
   - wake_ns 68.8 ns at tt (69.0), 82.1 ns at slow (81.3) and 54.6 ns at fast; at slow 67.5,
     57.3 and 82.1 ns at 0.3, 1.2 and 2.1 V. wake_after_gap 65.8 ns at code 16 and 54.8 ns at
     code 23 (slow).
-  - vce_max 1.320 V at tt, 1.409 V at slow (1.435, xqa), 1.428 V at fast, where the settled case's
-    xmain device now sets the worst. On the low-gain enable edge at slow, 1.384 V at code 31 and
+  - vce_max 1.320 V at tt, 1.409 V at slow (1.435, xqa), 1.428 V at fast, where a main-pair device in
+    the settled case sets the worst, as before. On the low-gain enable edge at slow, 1.384 V at code 31 and
     1.361 V at code 23.
   - The least gcr sample fell from 24.56 to 23.72 dB at tt and from 23.44 to 23.10 dB at fast,
-    while gcr_nominal stayed at 28.32 dB. The bleed and the clamp capacitor add devices to the
-    netlist, so each fixed seed draws other mismatch values (as in the earlier runs of this
-    release, where the fast figure moved between 23.44 and 23.87 dB).
+    while gcr_nominal, without mismatch, stayed at 28.32 dB, so the change is in the samples. We
+    take it to be the new draw of each fixed seed once the netlist gained devices, as in the
+    earlier runs of this release (the fast figure moved between 23.44 and 23.87 dB), but no run
+    checked that.
   - The least loop phase margin at slow went from 67.5 to 69.0 degrees (the reference loop at
     0.3 V and code 31 now has 73.5).
   - The wake overshoot read 16.8 dB at tt and 20.4 dB at slow at the 10 ps step. The overshoot
