@@ -954,6 +954,9 @@ were read from the CI run only.
     extracted core. The specification asks for it on the schematic, and no schematic run of the
     p1db bench was made here.
 - doc/wake_envelope.png is redrawn from the wake bench at tt of this run.
+- A second clean-clone run, of f099af4 (documents and a deck comment changed since 78febab),
+  gave SIGNOFF OPEN with the same figures and Newton iteration counts in 2081 s and
+  173.3 CPU-minutes.
 
 ## Waveforms looked at for the packet-gap and enable-stress changes
 
